@@ -1,0 +1,45 @@
+# harflash build and sign-off
+
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all tables sizing benches test signoff check demo review clean
+
+all: tables sizing benches
+
+tables: build/tables/gmid.csv
+
+build/tables/gmid.csv: scripts/tables.py signoff/harflash.limits.toml
+	$(PYTHON) scripts/tables.py
+
+sizing: tables
+	$(PYTHON) scripts/sizing.py
+
+benches:
+	$(PYTHON) scripts/benches.py
+
+test: tables
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+# everything that CI runs
+check: all
+	$(PYTHON) scripts/benches.py --check
+	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"; cat signoff/pending
+	$(MAKE) signoff
+
+# the whole converter on a 31 MHz sine at the typical corner
+demo:
+	signoff sim signoff/harflash.toml sine31 --corner typ
+	$(PYTHON) -m harflash.post sine31 --dir build/signoff/harflash/spec/sine31/typ --vdd 1.2
+
+# design review benches, outside CI
+review:
+	$(PYTHON) scripts/review.py
+
+clean:
+	rm -rf build spec

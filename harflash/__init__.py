@@ -1,0 +1,1 @@
+"""harflash model and measurements"""

@@ -1,0 +1,68 @@
+"""Bench stimuli"""
+
+import numpy as np
+
+from .measure import CODES, LSB, ideal_transitions
+
+PERIOD = 4e-9
+FIRST_EDGE = 2e-9
+WARMUP = 2
+COMMON_MODE = 0.8
+SINE_HZ = 31e6
+
+# Ramp points around each transition, in LSB. Points sit exactly on +-0.25 and +-0.35 LSB, so a
+# transition that misses either limit can't hide between two points.
+RAMP_OFFSETS = (-0.5, -0.35, -0.25, -0.125, 0.0, 0.125, 0.25, 0.35)
+
+
+def ramp_points():
+    """Differential inputs of the ramp bench, ascending, from -340 to +334 mV."""
+    centres = np.concatenate([[ideal_transitions()[0] - LSB], ideal_transitions(), [ideal_transitions()[-1] + LSB]])
+    return np.array([centre + offset * LSB for centre in centres for offset in RAMP_OFFSETS])
+
+
+def code_points(swing=False, repeat=2):
+    """Both overranges and the code centres, each held for two conversions.
+
+    In ascending order each step is one LSB. With swing the centres alternate between the ends of
+    the range, so every conversion follows a step of nearly full scale.
+    """
+    centres = (np.arange(CODES) - CODES / 2 + 0.5) * LSB
+    if swing:
+        order = [index for pair in zip(range(CODES // 2), range(CODES - 1, CODES // 2 - 1, -1)) for index in pair]
+        points = np.concatenate([centres[order], [-0.4, 0.4]])
+    else:
+        points = np.concatenate([[-0.4], centres, [0.4]])
+    return np.repeat(points, repeat)
+
+
+def edge(n):
+    """Sampling edge n at the clock source; the edges of the warm-up conversions come first."""
+    return FIRST_EDGE + n * PERIOD
+
+
+def staircase(points, settle=1e-9):
+    """PWL (time, differential volts) that holds each point from 2.5 ns before its edge to 0.5 ns after.
+
+    The input moves in the hold phase, 0.5 to 0.5 + settle ns after an edge, so the track phase sees
+    a settled level. The warm-up conversions hold the first point.
+    """
+    points = np.concatenate([[points[0]] * WARMUP, points])
+    times, values = [0.0], [points[0]]
+    for n in range(1, points.size):
+        times += [edge(n - 1) + 0.5e-9, edge(n - 1) + 0.5e-9 + settle]
+        values += [points[n - 1], points[n]]
+    times.append(edge(points.size - 1) + PERIOD)
+    values.append(points[-1])
+    return np.array(times), np.array(values)
+
+
+def judged_from():
+    """Time after which sampling edges are judged: half a period before the first non-warm-up edge."""
+    return edge(WARMUP) - PERIOD / 2
+
+
+def pair_points(threshold=9, overdrive=2.5e-3):
+    """Inputs 2.5 mV either side of a threshold, each after a full-scale sample on the far side."""
+    level = (threshold - CODES / 2) * LSB
+    return np.array([-0.3, level + overdrive, 0.3, level - overdrive] * 2)

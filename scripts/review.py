@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Design review benches"""
+
+import argparse
+import concurrent.futures
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# fault id, deck, corners
+RUNS = [
+    ("DR1", "review/preamp_dc.sp", ["typ", "slow_hot", "slow_cold"]),
+    ("DR2", "review/preamp_op.sp", ["slow_hot"]),
+    ("DR4", "review/slice_pair_ramp.sp", ["slow_cold"]),
+    ("DR7", "review/track_hold_dc.sp", ["slow_cold"]),
+    ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"]),
+    ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"]),
+    ("DR10", "review/timing.sp", ["typ", "slow_cold"]),
+]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+
+
+def run(fault, deck, corner):
+    out = ROOT / "build" / "review" / f"{pathlib.Path(deck).stem}-{corner}"
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "run_deck.py"), deck, "--corner", corner, "--out", str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    figures = dict(FIGURE.findall(done.stdout))
+    return fault, deck, corner, done.returncode, figures, time.monotonic() - start, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--only", help="one fault id, such as DR8")
+    parser.add_argument("--jobs", type=int, default=1, help="runs at once; CPU times are only exact with 1")
+    args = parser.parse_args()
+    runs = [(fault, deck, corner) for fault, deck, corners in RUNS if not args.only or fault == args.only for corner in corners]
+    report = ROOT / "build" / "review" / "results.txt"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    failed = 0
+    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool, report.open("w") as handle:
+        for fault, deck, corner, code, figures, wall, cpu in pool.map(lambda item: run(*item), runs):
+            state = "ran" if code == 0 else "FAILED"
+            failed += code != 0
+            line = f"{fault} {deck} {corner}: {state}, {wall:.1f} s wall, {cpu:.1f} s CPU; " + " ".join(f"{k}={v}" for k, v in figures.items())
+            print(f"review: {line}", flush=True)
+            handle.write(line + "\n")
+    print(f"review: {len(runs) - failed} ran, {failed} failed; see {report.relative_to(ROOT)}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
