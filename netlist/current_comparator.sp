@@ -7,14 +7,9 @@ xcopy ca IWG VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u p
 xref cb PBIAS VDD VDD sg13_lv_pmos w=22.5u l=1u ng=5 as=4.59p ad=4.59p ps=29.04u pd=29.04u $ 18.75 uA, 3.75 bias units, its VDS error tracks the copy
 
 * cascodes with grounded gates
-* The latch kicks both load nodes by about 0.3 V at each edge of CMP. Without a cascode the kick reaches IWG through the copy's gate-drain capacitance and is still unsettled at the next strobe. The cascode also holds the copy near the diode's own VDS.
+* The latch kicks both load nodes by about 0.3 V at each edge of CMP. Without a cascode the kick reaches IWG through the copy's gate-drain capacitance and is still unsettled at the next strobe. The cascode also holds the copy near the diode's own VDS, and both load nodes see the same cascode drain, so the kick is common mode.
 xcasa xa VSS ca VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u $ wide for a small VSG, so the copy keeps about 0.6 V
 xcasb xb VSS cb VDD sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* dummies, so both load nodes carry the same drain capacitance
-* The latch tail kicks both inputs by about 0.3 V when CMP rises, and any capacitance difference between the nodes turns that into a differential error.
-xdcopy xb VDD VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ off, matches the copy on xa
-xdref xa VDD VDD VDD sg13_lv_pmos w=22.5u l=1u ng=5 as=4.59p ad=4.59p ps=29.04u pd=29.04u $ off, matches the reference on xb
 
 * matched loads
 xra xa VSS VSS rppd w=1u l=30u b=0 $ about 8 kohm, 0.15 V at Iref keeps the latch inputs well on

@@ -3,22 +3,22 @@
 .subckt ladder VDD VSS VREFP VREFN TAP1 TAP2 TAP3 TAP4 TAP5 TAP6 TAP7 TAP8 TAP9 TAP10 TAP11 TAP12 TAP13 TAP14 TAP15
 
 * segments from VREFN up
-xr1 TAP1 VREFN VSS rppd w=4u l=2.82u b=0 $ 200 ohm at typ, 4 um wide for matching
-xr2 TAP2 TAP1 VSS rppd w=4u l=2.82u b=0
-xr3 TAP3 TAP2 VSS rppd w=4u l=2.82u b=0
-xr4 TAP4 TAP3 VSS rppd w=4u l=2.82u b=0
-xr5 TAP5 TAP4 VSS rppd w=4u l=2.82u b=0
-xr6 TAP6 TAP5 VSS rppd w=4u l=2.82u b=0
-xr7 TAP7 TAP6 VSS rppd w=4u l=2.82u b=0
-xr8 TAP8 TAP7 VSS rppd w=4u l=2.82u b=0
-xr9 TAP9 TAP8 VSS rppd w=4u l=2.82u b=0
-xr10 TAP10 TAP9 VSS rppd w=4u l=2.82u b=0
-xr11 TAP11 TAP10 VSS rppd w=4u l=2.82u b=0
-xr12 TAP12 TAP11 VSS rppd w=4u l=2.82u b=0
-xr13 TAP13 TAP12 VSS rppd w=4u l=2.82u b=0
-xr14 TAP14 TAP13 VSS rppd w=4u l=2.82u b=0
-xr15 TAP15 TAP14 VSS rppd w=4u l=2.82u b=0
-xr16 VREFP TAP15 VSS rppd w=4u l=2.82u b=0
+xr1 TAP1 VREFN VSS rppd w=4u l=2.84u b=0 $ 200 ohm at typ, 4 um wide for matching
+xr2 TAP2 TAP1 VSS rppd w=4u l=2.84u b=0
+xr3 TAP3 TAP2 VSS rppd w=4u l=2.84u b=0
+xr4 TAP4 TAP3 VSS rppd w=4u l=2.84u b=0
+xr5 TAP5 TAP4 VSS rppd w=4u l=2.84u b=0
+xr6 TAP6 TAP5 VSS rppd w=4u l=2.84u b=0
+xr7 TAP7 TAP6 VSS rppd w=4u l=2.84u b=0
+xr8 TAP8 TAP7 VSS rppd w=4u l=2.84u b=0
+xr9 TAP9 TAP8 VSS rppd w=4u l=2.84u b=0
+xr10 TAP10 TAP9 VSS rppd w=4u l=2.84u b=0
+xr11 TAP11 TAP10 VSS rppd w=4u l=2.84u b=0
+xr12 TAP12 TAP11 VSS rppd w=4u l=2.84u b=0
+xr13 TAP13 TAP12 VSS rppd w=4u l=2.84u b=0
+xr14 TAP14 TAP13 VSS rppd w=4u l=2.84u b=0
+xr15 TAP15 TAP14 VSS rppd w=4u l=2.84u b=0
+xr16 VREFP TAP15 VSS rppd w=4u l=2.84u b=0
 
 * tap decoupling
 xc1 TAP1 VSS cap_cmim w=14u l=14u $ about 0.3 pF, holds the taps against preamp kickback

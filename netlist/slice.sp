@@ -12,10 +12,6 @@ xsl IL flag_b cl VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u 
 xcr cr iwg VDD VDD sg13_lv_pmos w=16u l=0.25u ng=4 as=3.06p ad=3.06p ps=19.53u pd=19.53u
 xsr IR flag_b cr VDD sg13_lv_pmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u
 
-* kick neutralisation
-* Closing the switches pulls the copy drains down and couples about 15 fC into IWG through their gate-drain capacitance. FLAG rises at the same moment, so this capacitor returns that charge.
-*xcn iwg FLAG cap_cmim w=3u l=3u $ about 14 fF, scaled with the copies' gate-drain capacitance
-
 * wire loads
 cwire_pop POP VSS 10f $ wire load, to this and the lower slice
 cwire_pon PON VSS 10f $ wire load, to this and the lower slice

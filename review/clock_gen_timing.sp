@@ -19,10 +19,10 @@ clp holdp 0 0.6p
 cln holdn 0 0.6p
 
 * next-stage loads
-ccmp cmp 0 100f
-ccmpb cmp_b 0 100f
-cdec dec 0 120f
-cdecb dec_b 0 120f
+ccmp cmp 0 300f
+ccmpb cmp_b 0 900f
+cdec dec 0 80f
+cdecb dec_b 0 80f
 cpreb pre_b 0 30f
 cock ock 0 15f
 cdclk dclk 0 1p

@@ -12,28 +12,31 @@ import time
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# fault id, deck, corners
+# fault id, deck, corners, parameter sets
 RUNS = [
-    ("DR1", "review/preamp_dc.sp", ["typ", "slow_hot", "slow_cold"]),
-    ("DR2", "review/preamp_op.sp", ["slow_hot"]),
-    ("DR4", "review/slice_pair_ramp.sp", ["slow_cold"]),
-    ("DR7", "review/track_hold_dc.sp", ["slow_cold"]),
-    ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"]),
-    ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"]),
-    ("DR10", "review/timing.sp", ["typ", "slow_cold"]),
+    ("DR1", "review/preamp_dc.sp", ["typ", "slow_hot", "slow_cold"], [()]),
+    ("DR2", "review/preamp_op.sp", ["slow_hot"], [()]),
+    ("DR3", "review/preamp_step.sp", ["slow_cold", "fast_cold"], [()]),
+    ("DR4", "review/current_comparator_step.sp", ["slow_cold"], [()]),
+    ("DR4", "review/slice_pair_ramp.sp", ["slow_cold"], [()]),
+    ("DR7", "review/track_hold_dc.sp", ["slow_cold"], [()]),
+    ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"], [(f"delta={delta}",) for delta in (5, 2, 0.5, 0, -0.5, -2, -5)]),
+    ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"], [()]),
+    ("DR10", "review/timing.sp", ["typ", "slow_cold"], [()]),
 ]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)\s*$", re.I | re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)(?=\s|$)", re.I | re.M)
 
 
-def run(fault, deck, corner):
-    out = ROOT / "build" / "review" / f"{pathlib.Path(deck).stem}-{corner}"
+def run(fault, deck, corner, params):
+    out = ROOT / "build" / "review" / "-".join([pathlib.Path(deck).stem, corner, *params])
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "run_deck.py"), deck, "--corner", corner, "--out", str(out)],
+    extra = [word for param in params for word in ("--param", param)]
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "run_deck.py"), deck, "--corner", corner, "--out", str(out), *extra],
                           cwd=ROOT, capture_output=True, text=True)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
     figures = dict(FIGURE.findall(done.stdout))
-    return fault, deck, corner, done.returncode, figures, time.monotonic() - start, cpu
+    return fault, deck, " ".join([corner, *params]), done.returncode, figures, time.monotonic() - start, cpu
 
 
 def main():
@@ -41,7 +44,8 @@ def main():
     parser.add_argument("--only", help="one fault id, such as DR8")
     parser.add_argument("--jobs", type=int, default=1, help="runs at once; CPU times are only exact with 1")
     args = parser.parse_args()
-    runs = [(fault, deck, corner) for fault, deck, corners in RUNS if not args.only or fault == args.only for corner in corners]
+    runs = [(fault, deck, corner, params) for fault, deck, corners, sets in RUNS if not args.only or fault == args.only
+            for corner in corners for params in sets]
     report = ROOT / "build" / "review" / "results.txt"
     report.parent.mkdir(parents=True, exist_ok=True)
     failed = 0

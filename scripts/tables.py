@@ -56,6 +56,25 @@ def sweep(device, entry):
     return table(device, entry, folder / "sweep.txt")
 
 
+def sheet(entry):
+    """rppd sheet and head resistance, from resistors of 1u by 20u and 1u by 40u."""
+    folder = ROOT / "build" / "tables" / entry["name"] / "rppd"
+    folder.mkdir(parents=True, exist_ok=True)
+    models = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
+    osdi = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
+    (folder / "sheet.sp").write_text(f"* rppd sheet at {entry['name']}\n.lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}\n"
+                                     f".temp {entry['temp']}\nv1 a 0 0.5\nxr1 a 0 0 rppd w=1u l=20u b=0\nv2 b 0 0.5\nxr2 b 0 0 rppd w=1u l=40u b=0\n"
+                                     ".control\nop\nprint -i(v1)\nprint -i(v2)\n.endc\n.end\n")
+    done = subprocess.run(["ngspice", "-b", "sheet.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.split("\n") if line.strip().startswith("-i(v")}
+    if done.returncode or len(found) != 2:
+        raise SystemExit(f"tables: rppd run failed at {entry['name']}")
+    short, long = 0.5 / found["-i(v1)"], 0.5 / found["-i(v2)"]
+    return {"corner": entry["name"], "ohm_per_square": (long - short) / 20, "head_ohm_um": (2 * short - long) * 1.0}
+
+
 def table(device, entry, path):
     lines = [line.split() for line in path.read_text().split("\n") if line.strip()]
     header, rows = lines[0], [[float(word) for word in line] for line in lines[1:]]
@@ -91,6 +110,12 @@ def main():
         for rows in results:
             writer.writerows(rows)
     print(f"tables: wrote {path.relative_to(ROOT)} with {sum(map(len, results))} points", flush=True)
+    path = ROOT / "build" / "tables" / "rppd.csv"
+    with path.open("w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=["corner", "ohm_per_square", "head_ohm_um"])
+        writer.writeheader()
+        writer.writerows(sheet(entry) for entry in corners)
+    print(f"tables: wrote {path.relative_to(ROOT)}", flush=True)
     return 0
 
 
