@@ -4,9 +4,12 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables sizing benches test signoff check demo review clean
+.PHONY: all deps tables sizing benches test signoff check demo review clean
 
-all: tables sizing benches
+all: deps tables sizing benches
+
+deps:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 tables: build/tables/gmid.csv
 
@@ -26,14 +29,14 @@ signoff:
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # everything that CI runs
-check: all
+check: deps tables sizing
 	$(PYTHON) scripts/benches.py --check
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"; cat signoff/pending
 	$(MAKE) signoff
 
 # the whole converter on a 31 MHz sine at the typical corner
-demo:
+demo: deps
 	signoff sim signoff/harflash.toml sine31 --corner typ
 	$(PYTHON) -m harflash.post sine31 --dir build/signoff/harflash/spec/sine31/typ --vdd 1.2
 

@@ -1,0 +1,79 @@
+# harflash
+
+harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
+
+This is a first cut. Every analog block is transistors and the whole converter converts at the typical corner, while most rows of the specification are still open (see the results below and signoff/pending).
+
+```
+VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
+VREFP,VREFN -> ladder -> TAP1..TAP15 ----+      (slice c: window between thresholds c and c+1)
+                                                                 |
+  decision_latch c|c+1 (15) <-- flag-gated 4 x Iw copies --------+
+        |
+  row c = slice c won both latches --> rom (Gray G3..G0 and valid V) --> output_register --> D[3:0]
+CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bias -> NBIAS, PBIAS
+```
+
+## Results
+
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the design of commit 19c377e (the same decks that `signoff run` executes in CI), at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). No figure is from an extracted layout or from the model yet.
+
+| row | limit | typ | slow_cold | slow_hot | fast_cold | status |
+|---|---|---|---|---|---|---|
+| function_typ, function: wrong codes over the centres and overranges (codes) | 0 | 0 | 0 | 0 | 0 | met |
+| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | FASTDNL | FASTSTATUS |
+| missing_codes (ramp) | 0 | 0 | 0 | 0 | FASTMISS | FASTSTATUS |
+| worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | FASTTE | printed |
+| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | YIELD | | | YIELDSTATUS |
+| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 2 | 15 (19 empty rows) | 15 (5 empty rows) | 2 | open |
+| pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 1.99 | | open |
+| power at 250 MS/s (power) | 5.5 mW | 5.28 | | | | met |
+| bias_startup: ramp end to bias within 5% (startup) | 1000 ns | 610 | 786 | 828 | 410 | met |
+| function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 7 | | | | open |
+| sndr, model_agreement: error model | | | | | | not built |
+| logic rows: RTL bench, reset test and flow | | | | | | not built |
+
+The ramp has 8 conversions per LSB with points exactly at +-0.25 and +-0.35 LSB of each ideal transition, and DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The open rows and their reasons are listed in signoff/pending, which CI prints.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machine (`signoff help`). It runs the benches of signoff/harflash.toml at the typical, slow and fast corners of the locked table signoff/harflash.limits.toml and holds every figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While rows are open, the last line is SIGNOFF OPEN, and every open row stands in signoff/pending with its reason and measured figure.
+
+## Use
+
+Two commands do all set-up on a fresh machine and need nothing beside the clone:
+
+| command | what it does |
+|---|---|
+| `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
+| `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
+
+CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+
+Other targets: `make sizing` prints every sized device with its reason, `make benches` writes the generated benches, and `make review` runs the design review's block testbenches (doc/design_review.rst).
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VINP, VINN | analog input | 0.64 to 0.96 V per side, common mode 0.8 V, from a 50 ohm source per side |
+| VREFP, VREFN | analog input | 0.96 V and 0.64 V, about 100 uA |
+| CLK | input | 250 MHz, 50% duty cycle, the input is sampled on the falling edge |
+| RST_B | input | asynchronous reset of the output register, active low |
+| D[3:0] | output | binary code, changes just after DCLK rises, two conversions after its sampling edge |
+| DCLK | output | data clock, capture D on its falling edge |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| netlist/ | one hand-written SPICE subcircuit a block, and the top level harflash.sp |
+| benches/ | the ngspice decks that signoff runs. Most are written by scripts/benches.py from harflash/stimulus.py |
+| review/ | block testbenches of the design review, run by hand with scripts/run_deck.py |
+| harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
+| scripts/ | gm/ID tables, sizing, bench writer, review runner |
+| tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
+| doc/ | design notes and the design review record |
+
+Python 3.11 with NumPy and pytest is used. The gm/ID tables come from DC sweeps of sg13_lv_nmos and sg13_lv_pmos at six lengths and the four corners of the lock, and of rppd, written to build/tables by `make tables`.
