@@ -36,9 +36,10 @@ check: deps tables sizing
 	$(MAKE) signoff
 
 # the whole converter on a 31 MHz sine at the typical corner
+# signoff sim exits non-zero while the sine row is open, so its verdict is printed and the read-out goes on
 demo: deps
-	signoff sim signoff/harflash.toml sine31 --corner typ
-	$(PYTHON) -m harflash.post sine31 --dir build/signoff/harflash/spec/sine31/typ --vdd 1.2
+	-signoff sim signoff/harflash.toml sine31 --corner typ --out build/demo
+	$(PYTHON) -m harflash.post sine31 --dir build/demo/spec/sine31/typ --vdd 1.2
 
 # design review benches, outside CI
 review:

@@ -21,10 +21,10 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
 | function_typ, function: wrong codes over the centres and overranges (codes) | 0 | 0 | 0 | 0 | 0 | met |
-| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | FASTDNL | FASTSTATUS |
-| missing_codes (ramp) | 0 | 0 | 0 | 0 | FASTMISS | FASTSTATUS |
-| worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | FASTTE | printed |
-| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | YIELD | | | YIELDSTATUS |
+| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | 0.375 | met |
+| missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
+| worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | 0.250 LSB | printed |
+| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | 0 of 7 run by hand | | | open |
 | sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 2 | 15 (19 empty rows) | 15 (5 empty rows) | 2 | open |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 1.99 | | open |
 | power at 250 MS/s (power) | 5.5 mW | 5.28 | | | | met |
