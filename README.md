@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the design of commit 19c377e (the same decks that `signoff run` executes in CI), at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). No figure is from an extracted layout or from the model yet.
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the design of commit 19c377e, and `signoff run` in CI on commit 5e3f737 printed the same figures, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). No figure is from an extracted layout or from the model yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -24,7 +24,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | 0.375 | met |
 | missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
 | worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | 0.250 LSB | printed |
-| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | 0 of 7 run by hand | | | open |
+| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | 0 of 20 | | | open |
 | sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 2 | 15 (19 empty rows) | 15 (5 empty rows) | 2 | open |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 1.99 | | open |
 | power at 250 MS/s (power) | 5.5 mW | 5.28 | | | | met |

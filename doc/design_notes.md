@@ -42,7 +42,7 @@ Each note is a failure met while the first cut was built, with its cause and its
 
 The first runs of the whole converter took 26 s of CPU a conversion with `method=gear reltol=1e-4`. With `reltol=1e-3`, the KLU solver and trapezoidal integration a conversion takes about 5.5 s at typ (review/timing.sp and the codes bench), which sets the length of CI.
 
-**Far slices flag under mismatch.** In mismatch samples at slow_cold, slices far from the input flag (7 of 16 at -300 mV in one sample), their rows rise with the right one, and the OR of the Gray codes reads code 10 for every input. A DC operating point of a far slice under four seeds keeps the comparator loads 26 to 37 mV apart, well clear of a flag, so the offset comes from the clocked comparator itself (its small second-stage devices and the kick of its input pair onto the loads). A larger load signal or larger latch devices are the next step.
+**Far slices flag under mismatch.** In mismatch samples at slow_cold, slices far from the input flag (7 of 16 at -300 mV in one sample), their rows rise with the right one, and the OR of the Gray codes reads code 10 for every input. A DC operating point of a far slice under four seeds keeps the comparator loads 26 to 37 mV apart, well clear of a flag, so the fault lies in the clocked comparator. The same slices stayed flagged in three conversions in a row, which points at a second stage that does not reset: while CMP is low its NMOS pair keeps a floating tail node, and only the small injection devices pull the outputs back up, which took 0.86 ns even at typ. Strong PMOS resets on both outputs, gated by CMP, are the next step, and the comparator's input-referred offset must then be measured over samples.
 
 ## Attempts at missed limits
 
@@ -54,7 +54,7 @@ Each attempt below is a whole-converter run of `signoff sim` on the schematic.
 3. The same strobes with the dummies removed: 2 LSB at typ and fast_cold, 15 LSB at slow_cold (19 empty rows) and slow_hot (5 empty rows). The cause left is the settling of the preamp and the window mirror after each step of the sine.
 
 **transition_yield (95% of samples within 0.35 LSB).**
-1. Later strobes, first cut: none of the first 7 of 20 samples at slow_cold passed (every sample read code 10 throughout, see far slices under mismatch above). The remaining 13 samples run in CI.
+1. Later strobes, first cut: none of the 20 samples at slow_cold passed (`signoff run` in CI). The first 7, run by hand, read code 10 throughout (see far slices under mismatch above).
 
 **pair_decision (1.6 ns).**
 1. Later strobes: 1.99 ns at slow_cold and slow_hot, which is the end of the hold phase, because no row rose.
