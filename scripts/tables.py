@@ -42,37 +42,38 @@ def deck(device, entry, folder):
     return "\n".join(lines) + "\n"
 
 
-def sweep(device, entry):
-    folder = ROOT / "build" / "tables" / entry["name"] / device
+def simulate(folder, name, text, what):
+    """Run one deck in its own folder with one ngspice thread, and return the log; any error stops the tables."""
     folder.mkdir(parents=True, exist_ok=True)
     osdi = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
-    (folder / "sweep.sp").write_text(deck(device, entry, folder))
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
                           env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
     (folder / "run.log").write_text(done.stdout + done.stderr)
     if done.returncode or "rror" in done.stdout:
-        raise SystemExit(f"tables: ngspice failed for {device} at {entry['name']}, see {folder}/run.log")
+        raise SystemExit(f"tables: ngspice failed for {what}, see {folder}/run.log")
+    return done.stdout
+
+
+def sweep(device, entry):
+    folder = ROOT / "build" / "tables" / entry["name"] / device
+    simulate(folder, "sweep.sp", deck(device, entry, folder), f"{device} at {entry['name']}")
     return table(device, entry, folder / "sweep.txt")
 
 
 def sheet(entry):
     """rppd sheet and head resistance, from resistors of 1u by 20u and 1u by 40u."""
-    folder = ROOT / "build" / "tables" / entry["name"] / "rppd"
-    folder.mkdir(parents=True, exist_ok=True)
     models = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/models")
-    osdi = pathlib.Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted(osdi.glob("*.osdi"))))
-    (folder / "sheet.sp").write_text(f"* rppd sheet at {entry['name']}\n.lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}\n"
-                                     f".temp {entry['temp']}\nv1 a 0 0.5\nxr1 a 0 0 rppd w=1u l=20u b=0\nv2 b 0 0.5\nxr2 b 0 0 rppd w=1u l=40u b=0\n"
-                                     ".control\nop\nprint -i(v1)\nprint -i(v2)\n.endc\n.end\n")
-    done = subprocess.run(["ngspice", "-b", "sheet.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in done.stdout.split("\n") if line.strip().startswith("-i(v")}
-    if done.returncode or len(found) != 2:
-        raise SystemExit(f"tables: rppd run failed at {entry['name']}")
+    text = (f"* rppd sheet at {entry['name']}\n.lib {models}/cornerRES.lib res_{entry.get('res', 'typ')}\n"
+            f".temp {entry['temp']}\nv1 a 0 0.5\nxr1 a 0 0 rppd w=1u l=20u b=0\nv2 b 0 0.5\nxr2 b 0 0 rppd w=1u l=40u b=0\n"
+            ".control\nop\nprint -i(v1)\nprint -i(v2)\n.endc\n.end\n")
+    log = simulate(ROOT / "build" / "tables" / entry["name"] / "rppd", "sheet.sp", text, f"rppd at {entry['name']}")
+    found = {line.split("=")[0].strip(): float(line.split("=")[1]) for line in log.split("\n") if line.strip().startswith("-i(v")}
+    if len(found) != 2:
+        raise SystemExit(f"tables: the rppd run at {entry['name']} printed {len(found)} of its 2 currents")
     short, long = 0.5 / found["-i(v1)"], 0.5 / found["-i(v2)"]
-    return {"corner": entry["name"], "ohm_per_square": (long - short) / 20, "head_ohm_um": (2 * short - long) * 1.0}
+    return {"corner": entry["name"], "ohm_per_square": (long - short) / 20, "head_ohm_um": 2 * short - long}
 
 
 def table(device, entry, path):
