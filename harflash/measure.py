@@ -182,6 +182,68 @@ def transitions_within(record, limit):
     return int(bool(np.all(record.valid)) and bool(np.all(transition_errors(record) <= limit + 1e-9)))
 
 
+# Transitions bench
+
+def transition_points_of(record, offsets=(0.25, 0.35)):
+    """For each transition 1 to 15 and each offset d, the conversions at -d and +d LSB from it.
+
+    Returns {(k, d): (below, above)} with each entry an index into the record. Every transition must
+    hold exactly one conversion on each side at each offset, or the record is garbled or cut short.
+    """
+    position = record.vin / LSB + CODES / 2
+    nearest = np.rint(position).astype(int)
+    distance = position - nearest
+    found = {}
+    for index, (k, delta) in enumerate(zip(nearest, distance)):
+        # the pin carries the switch kick at the edge, so points are matched to the nearest offset
+        match = [d for d in offsets if abs(abs(delta) - d) < 0.045]
+        if not 1 <= k < CODES or len(match) != 1:
+            raise MeasureError(f"conversion {index} at {record.vin[index] * 1e3:+.2f} mV lies at none of the offsets {offsets} LSB")
+        key = (int(k), match[0], delta > 0)
+        if key in found:
+            raise MeasureError(f"transition {k} has two conversions at {'+' if delta > 0 else '-'}{match[0]} LSB")
+        found[key] = index
+    points = {}
+    for k in range(1, CODES):
+        for d in offsets:
+            if (k, d, False) not in found or (k, d, True) not in found:
+                raise MeasureError(f"transition {k} lacks a conversion at -{d} or +{d} LSB; the record is cut short")
+            points[(k, d)] = (found[(k, d, False)], found[(k, d, True)])
+    return points
+
+
+def transition_sides(record, offsets=(0.25, 0.35)):
+    """{(k, d): True} where both conversions at -d and +d LSB about transition k are valid and on their own side."""
+    sides = {}
+    for (k, d), (below, above) in transition_points_of(record, offsets).items():
+        sides[(k, d)] = bool(record.valid[below] and record.valid[above] and record.code[below] < k <= record.code[above])
+    return sides
+
+
+def transitions_figures(record):
+    """Figures of the transitions bench.
+
+    A transition whose +-0.25 LSB points lie on their sides is bounded by 0.25 LSB, one whose +-0.35 LSB
+    points do by 0.35 LSB. A transition that misses its +-0.35 LSB points is bounded by no tested point
+    closer than its neighbours' and counts as 0.5 LSB, or as its worst bracket edge over all valid
+    conversions where that is larger.
+    """
+    sides = transition_sides(record)
+    brackets = transition_errors(record) if np.sum(record.valid) >= 2 else np.full(CODES - 1, CODES / 2)
+    bounds = []
+    for k in range(1, CODES):
+        if sides[(k, 0.35)] and sides[(k, 0.25)]:
+            bounds.append(0.25)
+        elif sides[(k, 0.35)]:
+            bounds.append(0.35)
+        else:
+            bounds.append(max(0.5, float(brackets[k - 1])))
+    return {"transitions_ok": int(all(sides[(k, 0.35)] for k in range(1, CODES))),
+            "transitions_tight_ok": int(all(sides[(k, 0.35)] and sides[(k, 0.25)] for k in range(1, CODES))),
+            "transition_error_bound_lsb": max(bounds),
+            "invalid_conversions": int(np.sum(~record.valid))}
+
+
 # Dynamic accuracy
 
 def code_errors(record):
@@ -205,6 +267,29 @@ def sndr_db(samples, cycles):
     if signal <= 0 or rest <= 0:
         raise MeasureError("the record has no signal or no error")
     return float(10 * np.log10(signal / rest))
+
+
+def aperture_lag(time, vin, edges, record, span=2e-9, step=5e-12):
+    """Shift of the input before each sampling edge that best matches the codes, in seconds.
+
+    The codes' levels are compared with the input at edge - lag, and the lag with the least mean
+    squared error is taken. Invalid conversions are left out.
+    """
+    time, vin, edges = np.asarray(time, float), np.asarray(vin, float), np.asarray(edges, float)
+    if edges.size != record.vin.size:
+        raise MeasureError("aperture lag needs one sampling edge a conversion")
+    keep = record.valid
+    if keep.sum() < 4:
+        raise MeasureError("aperture lag needs four valid conversions or more")
+    lags = np.arange(-span, span + step / 2, step)
+    if edges[keep].min() - span < time[0] or edges[keep].max() + span > time[-1]:
+        raise MeasureError("the record does not cover the lags searched")
+    target = levels(record.code[keep])
+    errors = [np.mean((target - np.interp(edges[keep] - lag, time, vin)) ** 2) for lag in lags]
+    best = int(np.argmin(errors))
+    if best in (0, lags.size - 1):
+        raise MeasureError("the best lag lies at the end of the search span")
+    return float(lags[best])
 
 
 def levels(codes):

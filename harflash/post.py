@@ -12,6 +12,7 @@ from . import measure, stimulus
 COLUMNS = {"vinp": "v(vinp)", "vinn": "v(vinn)", "clk": "v(clk)", "dclk": "v(dclk)", "ock": "v(xdut.ock)",
            "valid": "v(xdut.valid)", **{f"d{bit}": f"v(d{bit})" for bit in range(measure.BITS)}}
 EXPECTED = {"codes": lambda: stimulus.code_points().size, "codes_swing": lambda: stimulus.code_points(swing=True).size, "ramp": lambda: stimulus.ramp_points().size, "sine31": lambda: 40,
+            "transitions": lambda: stimulus.transition_points().size,
             "pair_decision": lambda: stimulus.pair_points().size}
 ROWS = (7, 8, 9, 10)
 
@@ -43,6 +44,7 @@ def pair_decisions(folder, vdd):
 
 
 def record(folder, vdd, bench):
+    """The bench's conversions, and the input waveform with its sampling edges for the aperture lag."""
     time, table = measure.read_wrdata(pathlib.Path(folder) / "wave.txt", list(COLUMNS.values()))
     waves = {key: table[name] for key, name in COLUMNS.items()}
     found = measure.conversions(time, waves, vdd, start=stimulus.judged_from())
@@ -50,21 +52,25 @@ def record(folder, vdd, bench):
     if found.vin.size < wanted:
         raise measure.MeasureError(f"{bench}: {found.vin.size} conversions read out of {wanted}; the record is cut short")
     keep = slice(0, wanted)
-    return measure.Record(found.vin[keep], found.code[keep], found.valid[keep], found.latency)
+    edges = measure.crossings(time, waves["clk"], vdd / 2, "fall")
+    edges = edges[edges >= stimulus.judged_from()][keep]
+    trace = (time, waves["vinp"] - waves["vinn"], edges)
+    return measure.Record(found.vin[keep], found.code[keep], found.valid[keep], found.latency), trace
 
 
-def figures(bench, found):
+def figures(bench, found, trace=None):
     out = {"invalid_conversions": int(np.sum(~found.valid)), "latency_conversions": found.latency}
     if bench in ("codes", "codes_swing"):
         out["code_errors"] = int(np.count_nonzero(measure.code_errors(found)))
     elif bench == "sine31":
         out["code_error_max_lsb"] = int(measure.code_errors(found).max())
+        out["aperture_lag_ns"] = measure.aperture_lag(*trace, found) * 1e9
+    elif bench == "transitions":
+        out |= measure.transitions_figures(found)
     elif bench == "ramp":
         errors = measure.transition_errors(found)
         out |= {"dnl_abs_max_lsb": float(measure.dnl(found).max()), "missing_codes": measure.missing_codes(found),
-                "transition_error_max_lsb": float(errors.max()),
-                "transitions_ok": measure.transitions_within(found, 0.35),
-                "transitions_tight_ok": measure.transitions_within(found, 0.25)}
+                "transition_error_max_lsb": float(errors.max())}
     return out
 
 
@@ -89,14 +95,15 @@ def main():
         print(f"decision_ns = {max(delay for _, _, delay in times):g}")
         return 0
     try:
-        found = record(args.dir, args.vdd, args.bench)
+        found, trace = record(args.dir, args.vdd, args.bench)
+        values = figures(args.bench, found, trace)
     except measure.MeasureError as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     for index, (vin, code, valid) in enumerate(zip(found.vin, found.code, found.valid)):
         print(f"post: conversion {index:3d} vin {vin * 1e3:+8.2f} mV ideal {measure.ideal_code(vin):2d} code {code:2d}{'' if valid else ' invalid'}",
               file=sys.stderr)
-    for name, value in figures(args.bench, found).items():
+    for name, value in values.items():
         print(f"{name} = {value:g}")
     return 0
 

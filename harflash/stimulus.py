@@ -15,14 +15,24 @@ SINE_HZ = 31e6
 RAMP_OFFSETS = (-0.5, -0.35, -0.25, -0.125, 0.0, 0.125, 0.25, 0.35)
 
 
+# Transitions bench offsets in LSB, in the order they are converted. Each point follows one on the
+# other side of its transition, so every transition is approached from above and from below.
+TRANSITION_OFFSETS = (0.35, -0.35, 0.25, -0.25)
+
+
 def ramp_points():
-    """Differential inputs of the ramp bench, ascending, from -340 to +334 mV."""
-    centres = np.concatenate([[ideal_transitions()[0] - LSB], ideal_transitions(), [ideal_transitions()[-1] + LSB]])
-    return np.array([centre + offset * LSB for centre in centres for offset in RAMP_OFFSETS])
+    """Differential inputs of the ramp bench, ascending, from half an LSB below transition 1 to half an LSB above transition 15."""
+    points = [centre + offset * LSB for centre in ideal_transitions() for offset in RAMP_OFFSETS]
+    return np.array([*points, ideal_transitions()[-1] + 0.5 * LSB])
 
 
-def code_points(swing=False, repeat=2):
-    """Both overranges and the code centres, each held for two conversions.
+def transition_points():
+    """Each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, transition 1 first."""
+    return np.array([centre + offset * LSB for centre in ideal_transitions() for offset in TRANSITION_OFFSETS])
+
+
+def code_points(swing=False, repeat=1):
+    """Both overranges and the code centres, each held for repeat conversions.
 
     In ascending order each step is one LSB. With swing the centres alternate between the ends of
     the range, so every conversion follows a step of nearly full scale.

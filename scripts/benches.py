@@ -204,9 +204,44 @@ def flag_deck():
     return deck.replace("\n.save", "\n" + "\n".join(measures) + "\n.save")
 
 
+SHARE_GROUPS = {"xbias": "bias", "xclock": "clock", "xhold": "hold", "xladder": "ladder", "xpair": "slices",
+                "xlatch": "latches", "xrom": "rom", "xregister": "register"}
+
+
+def share_deck():
+    """The power bench on a copy of the top level's wiring in which each block group has its own supply ammeter."""
+    text = (ROOT / "netlist" / "harflash.sp").read_text().replace("\n+", " ")
+    body = text[text.index(".subckt harflash"):text.index(".ends harflash")].split("\n")
+    ports = body[0].split()[2:]
+    lines = [".subckt harflash_shares " + " ".join(ports) + " " + " ".join(f"VDD_{group.upper()}" for group in dict.fromkeys(SHARE_GROUPS.values()))]
+    for line in body[1:]:
+        words = line.split()
+        group = next((group for prefix, group in SHARE_GROUPS.items() if words and words[0].startswith(prefix)), None)
+        if group and words[1] == "VDD":
+            words[1] = f"VDD_{group.upper()}"
+        lines.append(" ".join(words))
+    lines.append(".ends harflash_shares")
+    ammeters = "\n".join(f"vshare_{group} vdd vdd_{group} 0" for group in dict.fromkeys(SHARE_GROUPS.values()))
+    nodes = " ".join(f"vdd_{group}" for group in dict.fromkeys(SHARE_GROUPS.values()))
+    deck = HEADER.format(title="harflash power of each block group", include="review/converter.inc", sources=sources(),
+                         input=sine_input()).replace("vd" "d 0 harflash", f"vdd 0 {nodes} harflash_shares")
+    deck = deck.replace("xdut vinp", "\n".join(lines) + "\n\n* one ammeter a block group\n" + ammeters + "\n\nxdut vinp")
+    start = stimulus.edge(stimulus.WARMUP)
+    stop = start + 20 * stimulus.PERIOD
+    window = f"from={start * 1e9:.1f}n to={stop * 1e9:.1f}n"
+    measures = [f".meas tran {group}_mw avg par('i(vshare_{group}) * vdd * 1e3') {window}" for group in dict.fromkeys(SHARE_GROUPS.values())]
+    measures += [f".meas tran reference_mw avg par('-(i(vrefp) * 0.96 + i(vrefn) * 0.64) * 1e3') {window}",
+                 f".meas tran supply_mw avg par('-i(vdd) * vdd * 1e3') {window}"]
+    return deck + f"""
+.save i(vdd) i(vrefp) i(vrefn) {" ".join(f"i(vshare_{group})" for group in dict.fromkeys(SHARE_GROUPS.values()))}
+.tran 10p {(stop + 0.1e-9) * 1e9:.1f}n 0 50p
+""" + "\n".join(measures) + "\n.end\n"
+
+
 def decks():
     header = functools.partial(HEADER.format, sources=sources())
     codes, swing, ramp = stimulus.code_points(), stimulus.code_points(swing=True), stimulus.ramp_points()
+    transitions = stimulus.transition_points()
     top, hand = "netlist/harflash.sp", "review/converter.inc"
     return {
         "benches/codes.sp": header(title="harflash code centres and overranges", include=top,
@@ -214,11 +249,14 @@ def decks():
         "benches/codes_swing.sp": header(title="harflash code centres after full-scale steps", include=top,
                                                 input=staircase_input(swing)) + waves(swing.size),
         "benches/ramp.sp": header(title="harflash slow ramp", include=top, input=staircase_input(ramp)) + waves(ramp.size),
+        "benches/transitions.sp": header(title="harflash transitions at 0.25 and 0.35 LSB", include=top,
+                                                input=staircase_input(transitions)) + waves(transitions.size),
         "benches/sine31.sp": header(title="harflash 31 MHz full-scale sine", include=top, input=sine_input()) + waves(40),
         "benches/power.sp": header(title="harflash power on a full-scale sine", include=top,
                                           input=sine_input()) + power_tail(20),
         "benches/pair_decision.sp": pair_deck("harflash slice pair decision", stimulus.pair_points()),
         "review/slice_pair_ramp.sp": flag_deck(),
+        "review/power_share.sp": share_deck(),
         "review/timing.sp": header(title="harflash five conversions for CPU time", include=hand,
                                           input=staircase_input(swing[::2][:5])) + waves(5),
     }

@@ -12,13 +12,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "harflash.limits.toml"
 CONFIG = ROOT / "signoff" / "harflash.toml"
 
+# crossings of the ranges that the locked corners leave out, run outside CI
+CROSSINGS = [
+    {"name": "fast_hot_low", "process": "ff", "vdd": 1.08, "temp": 85},
+    {"name": "slow_cold_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs"},
+    {"name": "fast_cold_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs"},
+]
+
 
 def corner(name):
     table = tomllib.loads(LIMITS.read_text())
-    for entry in table["corner"]:
+    for entry in table["corner"] + CROSSINGS:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"run_deck: no corner {name!r} in {LIMITS.name}")
+    raise SystemExit(f"run_deck: no corner {name!r} in {LIMITS.name} or the crossings")
 
 
 def header(entry, mismatch, seed):

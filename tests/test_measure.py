@@ -5,7 +5,7 @@ import pytest
 
 from harflash import measure
 from harflash.measure import LSB, MeasureError, Record
-from harflash.stimulus import ramp_points
+from harflash.stimulus import ramp_points, transition_points
 
 
 def ramp_record(shift=None):
@@ -75,6 +75,120 @@ def test_folded_codes_widen_the_bracket():
     index = np.searchsorted(record.vin, 0.0) + 2
     record.code[index] = 7
     assert measure.transition_errors(record)[7] == pytest.approx(0.25)
+
+
+# Transitions bench
+
+def transitions_record(shift=None, order=None):
+    """Ideal codes on the transitions bench points, with transitions moved by shift = {k: LSB}."""
+    vin = transition_points()
+    if order is not None:
+        vin = vin[order]
+    thresholds = measure.ideal_transitions().copy()
+    for k, lsb in (shift or {}).items():
+        thresholds[k - 1] += lsb * LSB
+    code = np.array([np.sum(v >= thresholds - 1e-12) for v in vin])
+    return Record(vin, code, np.ones(vin.size, bool))
+
+
+def test_ideal_transitions_pass_both_limits():
+    figures = measure.transitions_figures(transitions_record())
+    assert figures == {"transitions_ok": 1, "transitions_tight_ok": 1, "transition_error_bound_lsb": 0.25, "invalid_conversions": 0}
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.3])
+def test_transition_between_the_limits(shift):
+    figures = measure.transitions_figures(transitions_record({6: shift}))
+    assert (figures["transitions_ok"], figures["transitions_tight_ok"]) == (1, 0)
+    assert figures["transition_error_bound_lsb"] == 0.35
+
+
+@pytest.mark.parametrize("shift", [0.4, -0.4])
+def test_transition_failing_on_one_side_only(shift):
+    # moved up, only its +0.35 LSB point reads low; moved down, only its -0.35 LSB point reads high
+    record = transitions_record({9: shift})
+    sides = measure.transition_sides(record)
+    assert not sides[(9, 0.35)] and not sides[(9, 0.25)]
+    assert sides[(8, 0.35)] and sides[(10, 0.35)]
+    figures = measure.transitions_figures(record)
+    assert (figures["transitions_ok"], figures["transitions_tight_ok"]) == (0, 0)
+    assert figures["transition_error_bound_lsb"] >= 0.5
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.1), (0.1, 0.3), (-0.3, 0.45), (0.45, -0.3)])
+def test_worst_transition_bound_in_both_orders(first, second):
+    figures = measure.transitions_figures(transitions_record({3: first, 12: second}))
+    worst = max(abs(first), abs(second))
+    assert figures["transitions_ok"] == int(worst < 0.35)
+    assert figures["transition_error_bound_lsb"] == (0.35 if worst < 0.35 else pytest.approx(0.65))
+
+
+def test_bench_order_does_not_matter():
+    order = np.random.default_rng(3).permutation(transition_points().size)
+    figures = measure.transitions_figures(transitions_record({5: 0.3}, order))
+    assert (figures["transitions_ok"], figures["transitions_tight_ok"]) == (1, 0)
+
+
+def test_invalid_conversion_fails_the_sample():
+    record = transitions_record()
+    record.valid[17] = False
+    figures = measure.transitions_figures(record)
+    assert figures["transitions_ok"] == 0
+    assert figures["invalid_conversions"] == 1
+
+
+def test_transitions_refuse_a_truncated_record():
+    record = transitions_record()
+    with pytest.raises(MeasureError):
+        measure.transitions_figures(Record(record.vin[:-1], record.code[:-1], record.valid[:-1]))
+
+
+def test_transitions_refuse_a_point_off_the_grid():
+    record = transitions_record()
+    record.vin[4] += 0.1 * LSB
+    with pytest.raises(MeasureError):
+        measure.transitions_figures(record)
+
+
+def test_transition_points_alternate_sides():
+    vin = transition_points()
+    side = np.sign(vin / LSB + 8 - np.rint(vin / LSB + 8))
+    assert vin.size == 60
+    assert np.all(side[1:] != side[:-1])
+
+
+# Aperture lag
+
+def lagged_sine(lag, valid=None):
+    """Codes of a 31 MHz full-scale sine quantized lag seconds before each edge."""
+    time = np.arange(0, 200e-9, 10e-12)
+    amplitude = measure.FULL_SCALE / 2 * 0.98
+    vin = amplitude * np.sin(2 * np.pi * 31e6 * time + 0.3)
+    edges = 10e-9 + 4e-9 * np.arange(40)
+    code = measure.ideal_code(np.interp(edges - lag, time, vin))
+    record = Record(np.interp(edges, time, vin), code, np.ones(40, bool) if valid is None else valid)
+    return time, vin, edges, record
+
+
+@pytest.mark.parametrize("lag", [0.7e-9, -0.4e-9, 0.0])
+def test_aperture_lag_of_a_known_shift(lag):
+    assert measure.aperture_lag(*lagged_sine(lag)) == pytest.approx(lag, abs=0.1e-9)
+
+
+def test_aperture_lag_leaves_out_invalid_conversions():
+    valid = np.ones(40, bool)
+    valid[::3] = False
+    time, vin, edges, record = lagged_sine(0.7e-9, valid)
+    record.code[~valid] = 0
+    assert measure.aperture_lag(time, vin, edges, record) == pytest.approx(0.7e-9, abs=0.1e-9)
+
+
+def test_aperture_lag_refuses_a_short_or_mismatched_record():
+    time, vin, edges, record = lagged_sine(0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.aperture_lag(time, vin, edges[:-1], record)
+    with pytest.raises(MeasureError):
+        measure.aperture_lag(time[:1000], vin[:1000], edges, record)
 
 
 # Code error

@@ -26,7 +26,18 @@ def instance(block, name):
     return lines[0]
 
 
-@pytest.mark.parametrize("device", sizing.sizes(), ids=lambda device: f"{device.block}.{device.name}")
+# Without the tables no device can be sized, and that must fail rather than collect nothing.
+try:
+    DEVICES, MISSING = sizing.sizes(), ""
+except SystemExit as error:
+    DEVICES, MISSING = [], str(error)
+
+
+def test_tables_are_built():
+    assert not MISSING, MISSING
+
+
+@pytest.mark.parametrize("device", DEVICES, ids=lambda device: f"{device.block}.{device.name}")
 def test_netlist_carries_the_sized_device(device):
     line = instance(device.block, device.name)
     assert value(line, "w") == pytest.approx(device.w, abs=1e-6)
