@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches test signoff check demo review clean
+.PHONY: all deps tables sizing benches test signoff check demo review crossings clean
 
 all: deps tables sizing benches
 
@@ -44,6 +44,10 @@ demo: deps
 # design review benches, outside CI
 review:
 	$(PYTHON) scripts/review.py
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) scripts/review.py --crossings --jobs 4
 
 clean:
 	rm -rf build spec

@@ -66,7 +66,7 @@ First review
      - 4 s a conversion at a fixed 50 ps maximum step, codes at 2 conversions a level, sine31 at 40 conversions.
      - ``review/timing.sp``, five conversions of the whole converter. Five conversions of the swing pattern took 86.9 s of CPU at typ and 72.9 s at slow_cold over 8.9 clock periods (9.8 and 8.2 s a conversion) on a machine loaded by other runs. The codes bench took 227 s for 41 periods at typ, 5.5 s a conversion, with ``klu method=trap reltol=1e-3``. Both are above the 4 s plan, and CI grows to about an hour on 8 cores.
 
-Not judged in the review: the start-up of the bias. It is covered by the bias_startup row at every corner.
+Not judged in the review: the start-up of the bias. It is covered by the bias_startup row at every corner. The bias loop's stability is shown by ``review/bias_step.sp``, a 5% supply step in 100 ps with the estimated gate loads: at typ, slow_cold, slow_hot and fast_cold the unit current moves by 1.9 to 2.6% and settles to 1% in 425 to 586 ns with no overshoot (under 0.001% of the change), so the loop does not ring.
 
 Second review
 -------------
@@ -100,3 +100,31 @@ Second review
      - hides a failure of the drawn core
      - A make target that runs codes and sine31 with all eight slice_pair instances extracted, at typ and both slow corners.
      - Not built yet, because the slice pair is not drawn. Listed in signoff/pending.
+
+Review of the revision
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 22 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and result
+   * - DR11
+     - The preamp's offset line was spent by its inputs alone, and PMOS sources at a high gm/ID added 2.9 mV.
+     - blocks transition_yield
+     - Inputs of 6 um2, sources at a gm/ID of 7 or less.
+     - ``review/preamp_step.sp`` over seeds 1 to 30 at slow_cold on the revised preamp (not yet in the converter): offset sigma 3.61 mV against 3.5 mV, of which the sources 0.72 mV, with source gm/ID 7.15 at slow_cold. Missed by 0.1 mV.
+   * - DR12
+     - Speed, offset and power were budgeted apart, and a 0.3 ns preamp needs more current than the plan named.
+     - blocks power, transition_yield or pair_decision
+     - One table of time constant, offset and power with currents from gm = A C / tau and the real loads.
+     - The table is in doc/design_notes.md with the block figures. The real preamp load is 82 fF, not 52 fF, so the revised preamp reaches 0.40 to 0.50 ns at 149 uA, and IWG 0.30 to 0.45 ns against 0.12 ns. Missed.
+   * - DR13
+     - The CPU plan had no room for the flow, DRC, LVS, the logic and the faults.
+     - blocks CI
+     - Ramp of 8 points a LSB over the transitions only, a short transitions bench for the yield rows, codes at one conversion a level, and the CPU time printed by CI.
+     - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check``. The CPU time per conversion with extracted pairs is not measured yet, because the pair is not drawn.

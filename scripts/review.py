@@ -23,7 +23,14 @@ RUNS = [
     ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"], [(f"delta={delta}",) for delta in (5, 2, 0.5, 0, -0.5, -2, -5)]),
     ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"], [()]),
     ("DR10", "review/timing.sp", ["typ", "slow_cold"], [()]),
+    ("bias", "review/bias_step.sp", ["typ", "slow_cold", "slow_hot", "fast_cold"], [()]),
 ]
+
+# each block's shortest bench at the crossings of the ranges
+CROSSING_CORNERS = ["fast_hot_low", "slow_cold_bcs", "fast_cold_wcs"]
+CROSSING_DECKS = ["review/bias_step.sp", "review/clock_gen_timing.sp", "review/track_hold_dc.sp", "review/ladder_taps.sp",
+                  "review/preamp_step.sp", "review/window_sweep.sp", "review/current_comparator_step.sp",
+                  "review/decision_latch_resolve.sp", "review/backend_chain.sp"]
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?[\d.]+(?:e[-+]?\d+)?)(?=\s|$)", re.I | re.M)
 
 
@@ -43,10 +50,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--only", help="one fault id, such as DR8")
     parser.add_argument("--jobs", type=int, default=1, help="runs at once; CPU times are only exact with 1")
+    parser.add_argument("--crossings", action="store_true", help="each block's shortest bench at the crossings instead")
     args = parser.parse_args()
-    runs = [(fault, deck, corner, params) for fault, deck, corners, sets in RUNS if not args.only or fault == args.only
-            for corner in corners for params in sets]
-    report = ROOT / "build" / "review" / "results.txt"
+    if args.crossings:
+        runs = [("crossing", deck, corner, ()) for deck in CROSSING_DECKS for corner in CROSSING_CORNERS]
+    else:
+        runs = [(fault, deck, corner, params) for fault, deck, corners, sets in RUNS if not args.only or fault == args.only
+                for corner in corners for params in sets]
+    report = ROOT / "build" / "review" / ("crossings.txt" if args.crossings else "results.txt")
     report.parent.mkdir(parents=True, exist_ok=True)
     failed = 0
     with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool, report.open("w") as handle:

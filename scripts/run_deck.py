@@ -67,10 +67,14 @@ def main():
     # write the deck with the corner after its title
     lines = deck.read_text().split("\n")
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    params = "".join(f".param {item}\n" for item in args.param)
-    text = f"{lines[0]}\n{header(corner(args.corner), args.seed > 0, max(args.seed, 1))}{params}{body}"
-    # keep the corner's own vdd after any default the deck sets
-    text = text.replace("\n.end", f"\n.param vdd={corner(args.corner)['vdd']}\n.end") if "\n.end" in text else text
+    # put the corner's vdd and the given parameters last, so they win over the deck's own defaults
+    params = "".join(f".param {item}\n" for item in [f"vdd={corner(args.corner)['vdd']}", *args.param])
+    body_lines = body.split("\n")
+    ends = [index for index, line in enumerate(body_lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise SystemExit(f"run_deck: {deck.name} has no .end line")
+    body = "\n".join(body_lines[:ends[-1]]) + "\n" + params + "\n".join(body_lines[ends[-1]:])
+    text = f"{lines[0]}\n{header(corner(args.corner), args.seed > 0, max(args.seed, 1))}{body}"
     run = folder / deck.name
     run.write_text(text)
 

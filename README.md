@@ -2,7 +2,7 @@
 
 harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
-This is a first cut. Every analog block is transistors and the whole converter converts at the typical corner, while most rows of the specification are still open (see the results below and signoff/pending).
+This is a first cut. Every analog block is transistors and the whole converter converts every code centre at all four corners, while most rows of the specification are still open (see the results below and signoff/pending). A faster slice and a comparator that holds under mismatch are designed block by block (doc/design_notes.md) but are not yet in the converter.
 
 ```
 VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
@@ -24,7 +24,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | 0.375 | met |
 | missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
 | worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | 0.250 LSB | printed |
-| transition_yield: samples with all transitions within 0.35 LSB (ramp, 20 samples) | 95% | | 0 of 20 | | | open |
+| transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 0 of 20 on the former ramp bench | | | open |
 | sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 2 | 15 (19 empty rows) | 15 (5 empty rows) | 2 | open |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 1.99 | | open |
 | power at 250 MS/s (power) | 5.5 mW | 5.28 | | | | met |
@@ -33,7 +33,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | sndr, model_agreement: error model | | | | | | not built |
 | logic rows: RTL bench, reset test and flow | | | | | | not built |
 
-The ramp has 8 conversions per LSB with points exactly at +-0.25 and +-0.35 LSB of each ideal transition, and DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The open rows and their reasons are listed in signoff/pending, which CI prints.
+The figures above were measured with the former benches (codes at two conversions a level, a 136-point ramp). The benches now take one conversion a level on codes, and 121 ramp points at 8 a LSB from half an LSB below transition 1 to half an LSB above transition 15, with points exactly at +-0.25 and +-0.35 LSB of each ideal transition. DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The transitions bench converts each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, each point after one on the other side, and a mismatch sample passes when every conversion is valid and on its own side. sine31 also prints aperture_lag_ns, the shift of the input before the sampling edge that best matches the codes. The open rows and their reasons are listed in signoff/pending, which CI prints. signoff/slice_pair.toml holds the drawn pair's row; until the pair is drawn it runs on the schematic.
 
 ## Sign-off
 
@@ -48,9 +48,9 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses and calls `make check`.
+CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints the wall and CPU time that it took. Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores.
 
-Other targets: `make sizing` prints every sized device with its reason, `make benches` writes the generated benches, and `make review` runs the design review's block testbenches (doc/design_review.rst).
+Other targets: `make sizing` prints every sized device with its reason, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
 ## Ports
 

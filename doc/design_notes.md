@@ -59,3 +59,39 @@ Each attempt below is a whole-converter run of `signoff sim` on the schematic.
 **pair_decision (1.6 ns).**
 1. Later strobes: 1.99 ns at slow_cold and slow_hot, which is the end of the hold phase, because no row rose.
 2. The planned strobes (CMP 0.94 ns, DEC 1.16 ns at slow_cold) with drivers sized for the real loads: again 1.99 ns at both corners, because slices 8 and 9 did not flag at slow_cold. The held value drooped from 41 mV to 28 mV through the preamps' Miller charge after the full-scale sample, and IWG was still settling at the strobe. The planned strobes also gave 24 and 26 wrong codes on the codes bench at slow_cold and slow_hot, where the later strobes give none, so the later strobes were kept. The row needs faster preamps and mirrors, not other strobe times.
+
+## Revision of the slice, block by block
+
+The revised blocks were designed against the budgets of the revision (preamp 0.3 ns, comparator offset 0.05 IB, IWG 0.12 ns, CMP by 0.9 ns and DEC by 1.2 ns at slow_cold) with their block testbenches, and one integration was tried at typ. The integration failed, so the committed converter keeps the first-cut slice and clock generator, and the figures below are from block testbenches on the schematic, run with `scripts/run_deck.py`.
+
+| block | budget | measured | corner and samples |
+|---|---|---|---|
+| preamp, 20u/0.3u inputs, 149 uA | tau 0.3 ns, gain 3 to 4, offset 3.5 mV | tau 0.50 ns (slow_cold), 0.40 ns (slow_hot); gain 2.97 to 3.97; offset sigma 3.61 mV, sources 0.72 mV | four corners; 30 seeds at slow_cold |
+| preamp output load | 52 fF in the plan | 82 fF (window gates 18 fF, wire 18 fF, the rest the preamp's own drains and neutralisers) | slow_cold |
+| held value after a full-scale step | droop under 2 mV, taps within 0.5 mV | droop 0.99 mV, taps 0.76 mV (slow_cold); 0.75 mV and 0.09 mV (slow_hot) | no mismatch |
+| comparator, 1x copy, self-reset second stage | offset 0.05 IB, no wrong flag, 0.1 IB in 0.25 ns | offset sigma 0.050 IB, no wrong flag, 0.51 ns | 30 seeds at slow_cold |
+| comparator threshold over corners | | 1.08 IB (fast_cold) to 1.30 IB (slow_cold) | no mismatch |
+| IWG | tau 0.12 ns | 0.30 to 0.45 ns | four corners |
+| clock_gen | CMP 0.9 ns, DEC 1.2 ns at slow_cold | CMP 0.90 ns, DEC 1.17 ns, PRE_B 1.55 ns, hold margin 0.25 ns at fast_cold | four corners |
+
+**Preamp load larger than planned.** The revised preamp carries 82 fF on each output, not 52 fF. A 0.3 ns time constant at gain 3 would need about 0.82 mS a device, near 290 uA a preamp, so the power budget was held and the time constant missed. Input devices of 12u/0.5u, 16u/0.375u and 20u/0.3u gave C/gm of 0.147, 0.134 and 0.128 ns.
+
+**Neutralisers.** Hold-side devices as wide as the inputs overcancelled the Miller charge (+2.0 mV droop), none left -4.8 mV, and 8 um devices gave +-1 mV. Tap-side neutralisers doubled the common-mode kick into the ladder and were left out. The neutralisers raised the third harmonic of the held samples from 0.95 to 3.1 mV at slow_cold, for a reason not yet found.
+
+**Tap capacitors slow the ladder.** The preamps' output common mode moves about 80 mV between a steered and a balanced preamp and kicks every tap the same way. With 0.3 pF on each tap the string's slowest mode is about 2 ns, which is the first cut's 1.6 to 2.7 ns recovery. Bare taps recover to 0.09 mV by the strobe at slow_hot.
+
+**Comparator kick.** A tail switch that pulled the first stage's common source to VDD kicked the load nodes by +0.17 V, differentially. A small keeper on the common source while CMP is low and a narrower switch keep the differential at the decision near 0.8 of its static value. A common-mode kick of 0.1 to 0.2 V remains and recovers in 0.3 to 0.5 ns.
+
+**IWG in triode.** At slow_cold IWG sits at 0.43 to 0.49 V, about the window pairs' common source, so the window devices are in triode and their drain conductance cancels most of the diode's gm. A diode twice as wide took the time constant only from 0.36 to 0.30 ns. The preamp output common mode must come down by about 0.15 V, or the summing node must be folded or cascoded.
+
+**Integration at typ.** With the revised blocks together the codes bench gave 15 wrong codes at typ. Half-size latch copies (7 to 15 uA) left the decision latch, still sized for 120 uA, so slow that the rows rose after OCK. With 4x copies the rows were valid 1.6 ns after the edge, but a slice that had flagged in the previous conversion flagged again about 0.3 ns after the others, because of the comparator's kick recovery. The decision latch must be resized for the smaller copies before the revision can replace the first cut.
+
+**Clock generator.** PRE_B switched with DEC, so the ROM kept the OR of an unresolved pair. Each ROM row is now gated by PRE_B, which rises about 0.35 ns after DEC at slow_cold. A long-channel precharge stage delayed PRE_B so much at slow_hot that it fell into the next conversion, and OCK was first one inversion off. Both were mended in the revised clock generator.
+
+## Attempts at missed limits, continued
+
+**transition_yield.**
+2. Revised comparator in its block bench: no wrong flag over 30 samples at slow_cold, offset sigma 0.050 IB. Not yet in the converter, so the row is still read on the first cut.
+
+**sine_error and pair_decision.**
+4. Revised preamp (0.40 to 0.50 ns), comparator and clock generator together: 15 wrong codes on the codes bench at typ, so neither row was run on the revision.
