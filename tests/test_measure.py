@@ -8,14 +8,17 @@ from harflash.measure import LSB, MeasureError, Record
 from harflash.stimulus import ramp_points, transition_points
 
 
-def ramp_record(shift=None):
-    """Ideal codes on the ramp points, with transitions moved by shift = {k: LSB}."""
-    vin = ramp_points()
+def quantized(vin, shift=None):
+    """Ideal codes of vin, with transitions moved by shift = {k: LSB}."""
     thresholds = measure.ideal_transitions().copy()
     for k, lsb in (shift or {}).items():
         thresholds[k - 1] += lsb * LSB
     code = np.array([np.sum(v >= thresholds - 1e-12) for v in vin])
     return Record(vin, code, np.ones(vin.size, bool))
+
+
+def ramp_record(shift=None):
+    return quantized(ramp_points(), shift)
 
 
 # Ideal record
@@ -82,13 +85,7 @@ def test_folded_codes_widen_the_bracket():
 def transitions_record(shift=None, order=None):
     """Ideal codes on the transitions bench points, with transitions moved by shift = {k: LSB}."""
     vin = transition_points()
-    if order is not None:
-        vin = vin[order]
-    thresholds = measure.ideal_transitions().copy()
-    for k, lsb in (shift or {}).items():
-        thresholds[k - 1] += lsb * LSB
-    code = np.array([np.sum(v >= thresholds - 1e-12) for v in vin])
-    return Record(vin, code, np.ones(vin.size, bool))
+    return quantized(vin if order is None else vin[order], shift)
 
 
 def test_ideal_transitions_pass_both_limits():
