@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches test signoff check demo review crossings clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings clean
 
 all: deps tables sizing benches
 
@@ -22,10 +22,14 @@ sizing: tables
 benches:
 	$(PYTHON) scripts/benches.py
 
+# the drawn slice pair, its GDS in build/gds and its picture in doc
+layout:
+	$(PYTHON) layout/slice_pair.py
+
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # everything that CI runs

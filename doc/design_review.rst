@@ -29,7 +29,7 @@ First review
      - Gain 4 with matching-sized inputs gives too little gain-bandwidth for a 1 GHz preamp at 100 uA.
      - degrades margin
      - Keep gain 4 and plan a 0.5 ns time constant, strobe CMP at 0.85 ns.
-     - ``review/preamp_step.sp``, a 1 LSB held step loaded by both window pairs. Missed: t10 1.15 ns, t90 3.03 ns and t99 4.74 ns at slow_cold (4.57 ns at fast_cold), a time constant near 0.9 ns against the planned 0.5 ns. Open in signoff/pending.
+     - ``review/preamp_step.sp``, a 1 LSB held step loaded by both window pairs. First cut: a time constant near 0.9 ns at slow_cold. Revised preamp (14-unit tails): 0.51 ns at slow_cold and 0.39 ns at slow_hot, gain 3.83 and 2.97, 1% settling in 2.30 and 1.79 ns. Missed against the revision's 0.3 ns (pending row preamp_speed).
    * - DR4
      - A bare summing node in the current comparator needed 0.5 to 1.4 ns to move, so on a fast input no neighbour flagged.
      - blocks sndr
@@ -39,12 +39,12 @@ First review
      - NMOS 1:4 mirrors sized for matching had a 1.65 ns time constant, so the latch currents lagged the held input.
      - blocks sine_error
      - Take the 4x copies from the window's PMOS diode.
-     - Due in the next issue (slice bench with a 2 LSB held step). The first cut found the same fault in the PMOS diode itself and shortened it (design notes, window mirror).
+     - ``review/slice_step.sp``, slice 8 on the ladder with its neighbours' windows as loads and 2 LSB held steps, at slow_cold and fast_cold. Missed: no copy or latch current is within 1% at DEC; the copy is 19 to 25% off at slow_cold and up to 52% at fast_cold, and the first conversion after each step misses or raises a flag. The preamp lag (10 to 22 mV short of its final output at DEC at slow_cold) dominates, and the flag-gated copy switches kick IWG by about 35% (pending rows flag_kick and preamp_speed).
    * - DR6
      - Fifteen preamps load the hold node with a nonlinear 0.38 to 0.62 pF, giving a third harmonic near 0.11 LSB rms at 100 MHz.
      - degrades margin
      - Hold node near 0.9 pF with a third of it cap_cmim, SNDR budgeted at the worst sample.
-     - Due in the next issue (track_hold with its 15 preamp loads, FFT at 100 MHz).
+     - ``review/track_hold_sine.sp`` (the track-and-hold with its 15 preamps and the ladder). Run on the first revision only: a 3.1 mV third harmonic at slow_cold. Not run on the committed slice (pending row review_dr6).
    * - DR7
      - Unboosted switches at slow_cold needed a 90 um PMOS whose pedestal moved transitions 1 and 15 by 0.25 LSB.
      - blocks transition_yield
@@ -99,7 +99,7 @@ Second review
      - No run returns the extracted slice pair to the full converter.
      - hides a failure of the drawn core
      - A make target that runs codes and sine31 with all eight slice_pair instances extracted, at typ and both slow corners.
-     - Not built yet, because the slice pair is not drawn. Listed in signoff/pending.
+     - Tried by hand on the first drawing: with all eight pairs extracted, the codes bench at slow_cold read no valid row in any conversion, because the drawn wiring (1.33 pF a pair) slows the comparators. The converter keeps the schematic pair until a compact drawing exists (pending row extracted_converter).
 
 Review of the revision
 ----------------------
@@ -117,14 +117,14 @@ Review of the revision
      - The preamp's offset line was spent by its inputs alone, and PMOS sources at a high gm/ID added 2.9 mV.
      - blocks transition_yield
      - Inputs of 6 um2, sources at a gm/ID of 7 or less.
-     - ``review/preamp_step.sp`` over seeds 1 to 30 at slow_cold on the revised preamp (not yet in the converter): offset sigma 3.61 mV against 3.5 mV, of which the sources 0.72 mV, with source gm/ID 7.15 at slow_cold. Missed by 0.1 mV.
+     - ``review/preamp_step.sp`` over seeds 1 to 30 at slow_cold on the committed preamp (six source fingers, 14-unit tails): offset sigma 3.55 mV against 3.5 mV, of which the sources 0.67 mV. Missed by 0.05 mV.
    * - DR12
      - Speed, offset and power were budgeted apart, and a 0.3 ns preamp needs more current than the plan named.
      - blocks power, transition_yield or pair_decision
      - One table of time constant, offset and power with currents from gm = A C / tau and the real loads.
-     - The table is in doc/design_notes.md with the block figures. The real preamp load is 82 fF, not 52 fF, so the revised preamp reaches 0.40 to 0.50 ns at 149 uA, and IWG 0.30 to 0.45 ns against 0.12 ns. Missed.
+     - The table is in doc/design_notes.md with the block figures, and ``make sizing`` prints gm = A C / tau against the table at each corner. The real preamp load is 82 fF, not 52 fF, so a 0.3 ns preamp would need about 290 uA; the power limit holds it at 130 uA (5.44 mW at typ), which gives 0.51 ns at slow_cold, and IWG settles with 0.33 to 0.42 ns against 0.12 ns. Missed.
    * - DR13
      - The CPU plan had no room for the flow, DRC, LVS, the logic and the faults.
      - blocks CI
      - Ramp of 8 points a LSB over the transitions only, a short transitions bench for the yield rows, codes at one conversion a level, and the CPU time printed by CI.
-     - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check``. The CPU time per conversion with extracted pairs is not measured yet, because the pair is not drawn.
+     - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check``. The CPU time per conversion with extracted pairs is not measured yet, because the converter does not yet run the extracted pairs.

@@ -1,88 +1,110 @@
 * Clock phase generator
 .subckt clock_gen VDD VSS CLK TRK TRK_B CMP CMP_B DEC DEC_B PRE_B OCK DCLK
 
-* input stage
-xnin clkb CLK VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives TRK alone
-xpin clkb CLK VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xnchain clkc CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ separate input for the delay chains
-xpchain clkc CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xnclk clkd clkc VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ feeds the output clock chain
-xpclk clkd clkc VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* buffer the pin
+xnclock_b clock_b CLK VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ drives the TRK driver alone
+xpclock_b clock_b CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xndelay_in delay_in CLK VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ separate input for both delay chains
+xpdelay_in delay_in CLK VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* track phases for the booster
-xntrk TRK clkb VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ booster gates and kick chain, about 40 fF
-xptrk TRK clkb VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xntrkb TRK_B CLK VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ one stage from the pin, so the NMOS switches open first
-xptrkb TRK_B CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+* drive the track-and-hold switches
+* TRK_B is one stage from the pin, so the NMOS switches open before TRK turns the PMOS switches off.
+xntrk_b TRK_B CLK VSS VSS sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ booster gates and kick chain, about 40 fF
+xptrk_b TRK_B CLK VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xntrk TRK clock_b VSS VSS sg13_lv_nmos w=12u l=0.13u ng=2 as=4.08p ad=2.04p ps=25.36u pd=12.68u $ same load as TRK_B
+xptrk TRK clock_b VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
-* comparator strobe, six slow stages after CLK_B
-xndc1 dc1 clkc VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets about 0.15 ns a stage at slow_cold
-xpdc1 dc1 clkc VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc1a dc1a dc1 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ two more stages hold CMP until the preamps and mirrors have settled
-xpdc1a dc1a dc1 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc1b dc1b dc1a VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc1b dc1b dc1a VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc2 dc2 dc1b VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets about 0.15 ns a stage at slow_cold
-xpdc2 dc2 dc1b VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc3 dc3 dc2 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets about 0.15 ns a stage at slow_cold
-xpdc3 dc3 dc2 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc4 dc4 dc3 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel sets about 0.15 ns a stage at slow_cold
-xpdc4 dc4 dc3 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xncmpt1 cmpt1 dc4 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ taper toward the 16 comparator tails
-xpcmpt1 cmpt1 dc4 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xncmpt2 cmpt2 cmpt1 VSS VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xpcmpt2 cmpt2 cmpt1 VDD VDD sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.7u pd=16.7u
-xncmpb CMP_B cmpt2 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ about 0.9 pF of tail gates
-xpcmpb CMP_B cmpt2 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ 4 um fingers
-xncmp CMP cmpt1 VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.7u pd=12.7u $ about 0.3 pF of second tails
-xpcmp CMP cmpt1 VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+* delay the sampling edge
+xnstrobe1 strobe1 delay_in VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long channel for about 0.15 ns a stage at slow_cold
+xpstrobe1 strobe1 delay_in VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe2 strobe2 strobe1 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe2 strobe2 strobe1 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe3 strobe3 strobe2 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe3 strobe3 strobe2 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe4 strobe4 strobe3 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe4 strobe4 strobe3 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe5 strobe5 strobe4 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe5 strobe5 strobe4 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe6 strobe6 strobe5 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe6 strobe6 strobe5 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe7 strobe7 strobe6 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe7 strobe7 strobe6 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe8 strobe8 strobe7 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe8 strobe8 strobe7 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe9 strobe9 strobe8 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe9 strobe9 strobe8 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe10 strobe10 strobe9 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe10 strobe10 strobe9 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe11 strobe11 strobe10 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe11 strobe11 strobe10 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe12 strobe12 strobe11 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe12 strobe12 strobe11 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe13 strobe13 strobe12 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe13 strobe13 strobe12 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnstrobe14 strobe14 strobe13 VSS VSS sg13_lv_nmos w=0.5u l=0.28u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpstrobe14 strobe14 strobe13 VDD VDD sg13_lv_pmos w=1.5u l=0.28u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
-* decision strobe, six more slow stages
-xndc5 dc5 dc4 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets about 0.45 ns after CMP, once the flags are valid
-xpdc5 dc5 dc4 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc6 dc6 dc5 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc6 dc6 dc5 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc7 dc7 dc6 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc7 dc7 dc6 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc8 dc8 dc7 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc8 dc8 dc7 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc9 dc9 dc8 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc9 dc9 dc8 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndc10 dc10 dc9 VSS VSS sg13_lv_nmos w=0.5u l=0.31u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdc10 dc10 dc9 VDD VDD sg13_lv_pmos w=1.5u l=0.31u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndecb DEC_B dc10 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 120 fF of latch resets
-xpdecb DEC_B dc10 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xndec1 dec1 dc10 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdec1 dec1 dc10 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xndec DEC dec1 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 120 fF of latch resets
-xpdec DEC dec1 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xnpre PRE_B dec1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ beside the DEC driver, sized so that its 30 fF switches with DEC
-xppre PRE_B dec1 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* drive the comparator strobes
+xncmp_b_split cmp_b_split strobe4 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xpcmp_b_split cmp_b_split strobe4 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xncmp_b_taper cmp_b_taper cmp_b_split VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xpcmp_b_taper cmp_b_taper cmp_b_split VDD VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
+xncmp_b CMP_B cmp_b_taper VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u $ falls through 0.9 pF of comparator tails in about 70 ps at slow_cold, 6 um fingers
+xpcmp_b CMP_B cmp_b_taper VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
+xncmp_taper cmp_taper strobe4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xpcmp_taper cmp_taper strobe4 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xncmp CMP cmp_taper VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 0.3 pF of second tails
+xpcmp CMP cmp_taper VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
-* output clock, seven slow stages after CLK
-xndo1 do1 clkd VSS VSS sg13_lv_nmos w=0.5u l=0.27u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
-xpdo1 do1 clkd VDD VDD sg13_lv_pmos w=1.5u l=0.27u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo2 do2 do1 VSS VSS sg13_lv_nmos w=0.5u l=0.27u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
-xpdo2 do2 do1 VDD VDD sg13_lv_pmos w=1.5u l=0.27u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo2a do2a do2 VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ four more stages give the later rows time to reach the register
-xpdo2a do2a do2 VDD VDD sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo2b do2b do2a VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdo2b do2b do2a VDD VDD sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo2c do2c do2b VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdo2c do2c do2b VDD VDD sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo2d do2d do2c VSS VSS sg13_lv_nmos w=0.5u l=0.4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xpdo2d do2d do2c VDD VDD sg13_lv_pmos w=1.5u l=0.4u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xndo3 do3 do2d VSS VSS sg13_lv_nmos w=0.5u l=0.27u as=0.17p ad=0.17p ps=1.68u pd=1.68u 
-xpdo3 do3 do2d VDD VDD sg13_lv_pmos w=1.5u l=0.27u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-xnock OCK do3 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 15 fF of register clocks and the pad buffer
-xpock OCK do3 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xndclk1 dclk1 OCK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ taper toward the pad
-xpdclk1 dclk1 OCK VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xndclk DCLK dclk1 VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=2.72p ad=2.72p ps=17.36u pd=17.36u $ 1 pF pad load in about 60 ps
-xpdclk DCLK dclk1 VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=5.44p ad=5.44p ps=34.72u pd=34.72u $ 4 um fingers
+* drive the latch strobes
+* DEC follows the flags by about 0.1 ns, so the latches integrate settled copy currents and not the order in which the flags arrived.
+xndec_b_split dec_b_split strobe8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpdec_b_split dec_b_split strobe8 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xndec_b_taper dec_b_taper dec_b_split VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdec_b_taper dec_b_taper dec_b_split VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndec_b DEC_B dec_b_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen latch resets, about 120 fF
+xpdec_b DEC_B dec_b_taper VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xndec_taper dec_taper strobe8 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xpdec_taper dec_taper strobe8 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndec DEC dec_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen latch resets, about 120 fF
+xpdec DEC dec_taper VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+
+* drive the ROM precharge
+xnpre_taper pre_taper strobe14 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xppre_taper pre_taper strobe14 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xnpre_b PRE_B pre_taper VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ precharge and row gates of the ROM, about 60 fF
+xppre_b PRE_B pre_taper VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* delay the rising edge for the register
+* OCK waits for the Gray decode, which follows the ROM's evaluate phase, and still rises well before PRE_B falls.
+xnoutput1 output1 delay_in VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput1 output1 delay_in VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput2 output2 output1 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput2 output2 output1 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput3 output3 output2 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput3 output3 output2 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput4 output4 output3 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput4 output4 output3 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput5 output5 output4 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput5 output5 output4 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput6 output6 output5 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput6 output6 output5 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput7 output7 output6 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput7 output7 output6 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xnoutput8 output8 output7 VSS VSS sg13_lv_nmos w=0.5u l=0.3u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xpoutput8 output8 output7 VDD VDD sg13_lv_pmos w=1.5u l=0.3u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* drive the register and pad clocks
+xnock OCK output8 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ four register clocks and the pad taper
+xpock OCK output8 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xndclk_taper dclk_taper OCK VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xpdclk_taper dclk_taper OCK VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xndclk DCLK dclk_taper VSS VSS sg13_lv_nmos w=16u l=0.13u ng=4 as=4.08p ad=2.72p ps=26.04u pd=17.36u $ 1 pF pad load in about 60 ps, 4 um fingers
+xpdclk DCLK dclk_taper VDD VDD sg13_lv_pmos w=32u l=0.13u ng=8 as=6.8p ad=5.44p ps=43.4u pd=34.72u
 
 cwire_cmp CMP VSS 20f $ wire load, strobe across 16 slices
 cwire_cmpb CMP_B VSS 20f $ wire load, strobe across 16 slices
 cwire_dec DEC VSS 20f $ wire load, strobe across 15 latches
 cwire_decb DEC_B VSS 20f $ wire load, strobe across 15 latches
+cwire_preb PRE_B VSS 10f $ wire load, precharge along the ROM
 .ends clock_gen

@@ -2,8 +2,8 @@
 
 * The sense inverters trip at 0.35 to 0.41 V over the corners. That lies
 * between a losing node, whose current is sunk by the winner's fully driven
-* transistor (under 0.04 V), and an undecided node, where each side sinks its
-* own current at one gate-source voltage (0.48 V or more at 60 uA, fast_cold).
+* transistor (under 0.05 V), and an undecided node, where each side sinks its
+* own copy current at one gate-source voltage (0.5 V or more at 20 uA).
 * An unresolved pair therefore raises both WA and WB and never neither.
 * The sense NMOS is long like the pair, so both thresholds move together.
 * DEC is used only to pull the sense nodes back up quickly during reset.
@@ -11,25 +11,25 @@
 .subckt decision_latch VDD VSS DEC DEC_B IA IB WA WB
 
 * reset both nodes while DEC is low
-xreset_a IA DEC_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sinks 120 uA under 0.1 V at slow_cold
-xreset_b IB DEC_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ sinks 120 uA under 0.1 V at slow_cold
+xreset_a IA DEC_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ sinks a 30 uA copy under 0.1 V at slow_cold
+xreset_b IB DEC_B VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * cross-coupled pair
-xcross_a IA IB VSS VSS sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ undecided level under the 0.7 V source compliance at 120 uA, slow_cold
-xcross_b IB IA VSS VSS sg13_lv_nmos w=3u l=0.3u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ same, and gm/C for under 60 ps
+xcross_a IA IB VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ narrow, so an undecided pair sits above the sense threshold
+xcross_b IB IA VSS VSS sg13_lv_nmos w=1u l=0.3u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * sense inverters with a low threshold
-xsense_na sense_a IA VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for a low threshold, wide to allow a strong pull-up
-xsense_pa sense_a IA VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trip near 0.4 V, 18 uA to drop a losing row quickly
+xsense_na sense_a IA VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ long for a low threshold, small gate on the latch node
+xsense_pa sense_a IA VDD VDD sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u $ trip near 0.4 V
 xrestore_a sense_a DEC VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast return to high during reset
-xsense_nb sense_b IB VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for a low threshold, wide to allow a strong pull-up
-xsense_pb sense_b IB VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ trip near 0.4 V, 18 uA to drop a losing row quickly
-xrestore_b sense_b DEC VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ fast return to high during reset
+xsense_nb sense_b IB VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsense_pb sense_b IB VDD VDD sg13_lv_pmos w=0.25u l=0.5u as=0.085p ad=0.085p ps=1.18u pd=1.18u
+xrestore_b sense_b DEC VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * output drivers
 xdrive_na WA sense_a VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ low trip, so a losing row drops early
 xdrive_pa WA sense_a VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ row driver input and wire, about 10 fF
-xdrive_nb WB sense_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u $ low trip, so a losing row drops early
-xdrive_pb WB sense_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ row driver input and wire, about 10 fF
+xdrive_nb WB sense_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xdrive_pb WB sense_b VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends decision_latch

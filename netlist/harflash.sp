@@ -4,26 +4,27 @@
 
 * bias, clocks, track-and-hold and ladder
 xbias VDD VSS nbias pbias bias
+xreference VDD VSS nbias pref reference
 xclock VDD VSS CLK trk trk_b cmp cmp_b dec dec_b pre_b ock DCLK clock_gen
 xhold VDD VSS VINP VINN trk trk_b holdp holdn track_hold
 xladder VDD VSS VREFP VREFN tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 ladder
 
 * slice pairs; preamp 0 sits at -320 mV and is switched off, so the lowest window edge is tied inside
-xpair0 VDD VSS holdp holdn VREFN VREFP tap1 tap15 VSS nbias pbias VDD VSS outp2 outn2
+xpair0 VDD VSS holdp holdn VREFN VREFP tap1 tap15 VSS nbias pref VDD VSS outp2 outn2
 + outp0 outn0 cmp cmp_b dec dec_b left0 right1 won_right0 won_left1 slice_pair
-xpair1 VDD VSS holdp holdn tap2 tap14 tap3 tap13 nbias nbias pbias outp2 outn2 outp4 outn4
+xpair1 VDD VSS holdp holdn tap2 tap14 tap3 tap13 nbias nbias pref outp2 outn2 outp4 outn4
 + outp2 outn2 cmp cmp_b dec dec_b left2 right3 won_right2 won_left3 slice_pair
-xpair2 VDD VSS holdp holdn tap4 tap12 tap5 tap11 nbias nbias pbias outp4 outn4 outp6 outn6
+xpair2 VDD VSS holdp holdn tap4 tap12 tap5 tap11 nbias nbias pref outp4 outn4 outp6 outn6
 + outp4 outn4 cmp cmp_b dec dec_b left4 right5 won_right4 won_left5 slice_pair
-xpair3 VDD VSS holdp holdn tap6 tap10 tap7 tap9 nbias nbias pbias outp6 outn6 outp8 outn8
+xpair3 VDD VSS holdp holdn tap6 tap10 tap7 tap9 nbias nbias pref outp6 outn6 outp8 outn8
 + outp6 outn6 cmp cmp_b dec dec_b left6 right7 won_right6 won_left7 slice_pair
-xpair4 VDD VSS holdp holdn tap8 tap8 tap9 tap7 nbias nbias pbias outp8 outn8 outp10 outn10
+xpair4 VDD VSS holdp holdn tap8 tap8 tap9 tap7 nbias nbias pref outp8 outn8 outp10 outn10
 + outp8 outn8 cmp cmp_b dec dec_b left8 right9 won_right8 won_left9 slice_pair
-xpair5 VDD VSS holdp holdn tap10 tap6 tap11 tap5 nbias nbias pbias outp10 outn10 outp12 outn12
+xpair5 VDD VSS holdp holdn tap10 tap6 tap11 tap5 nbias nbias pref outp10 outn10 outp12 outn12
 + outp10 outn10 cmp cmp_b dec dec_b left10 right11 won_right10 won_left11 slice_pair
-xpair6 VDD VSS holdp holdn tap12 tap4 tap13 tap3 nbias nbias pbias outp12 outn12 outp14 outn14
+xpair6 VDD VSS holdp holdn tap12 tap4 tap13 tap3 nbias nbias pref outp12 outn12 outp14 outn14
 + outp12 outn12 cmp cmp_b dec dec_b left12 right13 won_right12 won_left13 slice_pair
-xpair7 VDD VSS holdp holdn tap14 tap2 tap15 tap1 nbias nbias pbias outp14 outn14 VSS VDD
+xpair7 VDD VSS holdp holdn tap14 tap2 tap15 tap1 nbias nbias pref outp14 outn14 VSS VDD
 + outp14 outn14 cmp cmp_b dec dec_b left14 right15 won_right14 won_left15 slice_pair
 
 * latches between pairs
@@ -49,7 +50,7 @@ cwire_cmp_b cmp_b VSS 40f $ wire load, strobe rail across 16 slices
 cwire_dec dec VSS 40f $ wire load, latch rail across 15 latches
 cwire_dec_b dec_b VSS 40f $ wire load, latch rail across 15 latches
 cwire_nbias nbias VSS 40f $ wire load, bias rail across 16 slices
-cwire_pbias pbias VSS 40f $ wire load, bias rail across 16 slices
+cwire_pref pref VSS 40f $ wire load, reference line across 16 slices
 cwire_tap1 tap1 VSS 10f $ wire load, tap to its two preamps
 cwire_tap2 tap2 VSS 10f $ wire load, tap to its two preamps
 cwire_tap3 tap3 VSS 10f $ wire load, tap to its two preamps

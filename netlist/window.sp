@@ -3,29 +3,25 @@
 .subckt window VDD VSS LP LN UP UN NBIAS IWG
 
 * lower pair, on above threshold c
-xl1 IWG LP sl VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 1 um2 for offset, small gate load on the preamp
-xl2 dump LN sl VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xl1 IWG LP sl VSS sg13_lv_nmos w=6u l=0.29u ng=2 as=1.28p ad=1.02p ps=8.36u pd=6.68u $ 1.7 um2 for the 1 mV offset line, wide for a low VGS under the summing diode
+xl2 dump LN sl VSS sg13_lv_nmos w=6u l=0.29u ng=2 as=1.28p ad=1.02p ps=8.36u pd=6.68u
 
 * upper pair, on below threshold c+1
-xu1 IWG UN su VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xu2 dump UP su VSS sg13_lv_nmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xu1 IWG UN su VSS sg13_lv_nmos w=6u l=0.29u ng=2 as=1.28p ad=1.02p ps=8.36u pd=6.68u
+xu2 dump UP su VSS sg13_lv_nmos w=6u l=0.29u ng=2 as=1.28p ad=1.02p ps=8.36u pd=6.68u
 
-* tails, 3 units each
-xtl tl NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u $ IB = 15 uA, 3 bias units
-xtu tu NBIAS VSS VSS sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-
-* tail cascodes
-* The common source follows the higher gate up to the diode level, so the tails are cascoded to hold IB within 10% at 1.32 V.
-xcl sl ncas tl VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ holds the tail drain at 0.2 to 0.3 V
-xcu su ncas tu VSS sg13_lv_nmos w=6u l=0.5u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-xrc VDD ncas VSS rppd w=0.5u l=100u b=0 $ 8 to 14 uA into the cascode diode over the corners
-xnc ncas ncas VSS VSS sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ low W/L sets the cascode gate one overdrive above its source
+* self-cascoded tails
+* Both devices of each tail sit on NBIAS, so the tails need no cascode bias of their own. The wide upper device holds the unit-sized lower one near 0.1 V and takes the swing of the common source.
+xtl tl NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ 4 bias units
+xcl sl NBIAS tl VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ 4x the lower device, IB about 14 uA
+xtu tu NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.7p ps=11.4u pd=11.4u
+xcu su NBIAS tu VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u
 
 * summing diode
-xd IWG IWG VDD VDD sg13_lv_pmos w=4u l=0.25u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.25 um for an fT near 5 GHz, because IWG carries ten times its gate
+xd IWG IWG VDD VDD sg13_lv_pmos w=8u l=0.25u ng=4 as=1.53p ad=1.36p ps=10.53u pd=9.36u $ wide for a low VSG, IWG sits only just above the pairs' common source at slow_cold
 
 * dump diode for the outer devices
-* The outer drains go to a half-size diode rather than VDD, so both sides of a pair see about the same drain voltage and DIBL does not shift the window edges.
-xdd dump dump VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the summing diode, carries 2 IB - Iw
+* The outer drains go to a diode rather than VDD, so both sides of a pair see about the same drain voltage and DIBL does not shift the window edges.
+xdd dump dump VDD VDD sg13_lv_pmos w=4u l=0.25u ng=2 as=0.85p ad=0.68p ps=6.02u pd=4.68u $ half the summing diode, carries 2 IB - Iw
 
 .ends window

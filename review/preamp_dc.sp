@@ -1,5 +1,6 @@
 * Preamp DC transfer on the ladder
 
+.include $ROOT/netlist/bias.sp
 .include $ROOT/netlist/ladder.sp
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
@@ -10,11 +11,8 @@ vrefp refp 0 0.96
 vrefn refn 0 0.64
 xladder vdd 0 refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladder
 
-* bias stand-in
-ibn vdd nbias 5u
-xbn nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS bias unit
-ibp pbias 0 5u
-xbp pbias pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ PMOS bias unit
+* constant-gm bias
+xbias vdd 0 nbias pbias bias
 
 * held input, 0.8 V common mode through 50 ohm
 vcm cm 0 0.8
@@ -67,6 +65,9 @@ xw15 vdd 0 op15 on15 0 vdd nbias iw15 window
 dc vin -0.34 0.34 0.00025
 echo "preamp_dc: zero crossings and gain"
 echo "k  threshold_mV  crossing_mV  error_mV  gain"
+let worst_error = 0
+let gain_min = 99
+let gain_max = 0
 let zc = 99
 meas dc zc when v(op1)=v(on1)
 let out = v(op1) - v(on1)
@@ -77,6 +78,9 @@ if zc > 1
 echo "1 -280 failed"
 else
 echo "1 -280 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op2)=v(on2)
@@ -88,6 +92,9 @@ if zc > 1
 echo "2 -240 failed"
 else
 echo "2 -240 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op3)=v(on3)
@@ -99,6 +106,9 @@ if zc > 1
 echo "3 -200 failed"
 else
 echo "3 -200 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op4)=v(on4)
@@ -110,6 +120,9 @@ if zc > 1
 echo "4 -160 failed"
 else
 echo "4 -160 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op5)=v(on5)
@@ -121,6 +134,9 @@ if zc > 1
 echo "5 -120 failed"
 else
 echo "5 -120 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op6)=v(on6)
@@ -132,6 +148,9 @@ if zc > 1
 echo "6 -80 failed"
 else
 echo "6 -80 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op7)=v(on7)
@@ -143,6 +162,9 @@ if zc > 1
 echo "7 -40 failed"
 else
 echo "7 -40 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op8)=v(on8)
@@ -154,6 +176,9 @@ if zc > 1
 echo "8 0 failed"
 else
 echo "8 0 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op9)=v(on9)
@@ -165,6 +190,9 @@ if zc > 1
 echo "9 40 failed"
 else
 echo "9 40 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op10)=v(on10)
@@ -176,6 +204,9 @@ if zc > 1
 echo "10 80 failed"
 else
 echo "10 80 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op11)=v(on11)
@@ -187,6 +218,9 @@ if zc > 1
 echo "11 120 failed"
 else
 echo "11 120 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op12)=v(on12)
@@ -198,6 +232,9 @@ if zc > 1
 echo "12 160 failed"
 else
 echo "12 160 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op13)=v(on13)
@@ -209,6 +246,9 @@ if zc > 1
 echo "13 200 failed"
 else
 echo "13 200 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op14)=v(on14)
@@ -220,6 +260,9 @@ if zc > 1
 echo "14 240 failed"
 else
 echo "14 240 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let zc = 99
 meas dc zc when v(op15)=v(on15)
@@ -231,11 +274,17 @@ if zc > 1
 echo "15 280 failed"
 else
 echo "15 280 $&zmv $&err $&gain"
+let worst_error = max(worst_error, abs(err))
+let gain_min = min(gain_min, gain)
+let gain_max = max(gain_max, gain)
 end
 let cmx = (v(op8)+v(on8))/2
 let cm8 = cmx[1360]
 let full = v(op8)-v(on8)
 let swing = full[0]
+echo "crossing_error_max_mv = $&worst_error"
+echo "gain_min = $&gain_min"
+echo "gain_max = $&gain_max"
 echo "preamp_dc: preamp 8 output common mode at its threshold $&cm8 V, output at -340 mV $&swing V"
 .endc
 

@@ -1,5 +1,6 @@
 * Preamp and window operating point
 
+.include $ROOT/netlist/bias.sp
 .include $ROOT/netlist/ladder.sp
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
@@ -10,11 +11,8 @@ vrefp refp 0 0.96
 vrefn refn 0 0.64
 xladder vdd 0 refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladder
 
-* bias stand-in
-ibn vdd nbias 5u
-xbn nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS bias unit
-ibp pbias 0 5u
-xbp pbias pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ PMOS bias unit
+* constant-gm bias
+xbias vdd 0 nbias pbias bias
 
 * held input, 0.8 V common mode through 50 ohm
 vcm cm 0 0.8

@@ -1,24 +1,20 @@
-* Preamp step response
+* Preamp step response, gain and offset
 
+.include $ROOT/netlist/bias.sp
 .include $ROOT/netlist/ladder.sp
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 
-* supply and references
+* supply, bias and references
 vdd vdd 0 {vdd}
+xbias vdd 0 nbias pbias bias
 vrefp refp 0 0.96
 vrefn refn 0 0.64
 xladder vdd 0 refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladder
 
-* bias stand-in
-ibn vdd nbias 5u
-xbn nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS bias unit
-ibp pbias 0 5u
-xbp pbias pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ PMOS bias unit
-
 * held input, 1 LSB step across threshold 8
 vcm cm 0 0.8
-vin dd 0 pwl(0 -0.02 1n -0.02 1.05n 0.02)
+vin dd 0 dc 0 pwl(0 -0.02 1n -0.02 1.05n 0.02)
 ep hp cm dd 0 0.5
 en hn cm dd 0 -0.5
 rhp hp holdp 50
@@ -31,32 +27,79 @@ xp7 vdd 0 holdp holdn t7 t9 nbias pbias op7 on7 preamp
 xp8 vdd 0 holdp holdn t8 t8 nbias pbias op8 on8 preamp
 xp9 vdd 0 holdp holdn t9 t7 nbias pbias op9 on9 preamp
 
-* both window pairs on preamp 8
+* both window pairs on preamp 8, wire of an upper slice in its pair
 xw7 vdd 0 op7 on7 op8 on8 nbias iw7 window
 xw8 vdd 0 op8 on8 op9 on9 nbias iw8 window
-cwire_op8 op8 0 10f $ wire load, to slices 7 and 8
-cwire_on8 on8 0 10f $ wire load, to slices 7 and 8
+cwire_op8 op8 0 18f $ wire load, to slices 7 and 8 across the pair
+cwire_on8 on8 0 18f $ wire load, to slices 7 and 8 across the pair
 
 .save v(op8) v(on8) v(holdp) v(holdn)
 .control
-tran 5p 6n 0 50p
+* find the balancing input with a fine DC sweep
+dc vin -0.03 0.03 0.0001
+let out = v(op8) - v(on8)
+let offset = 99
+meas dc offset when out=0 cross=1
+if offset > 1
+  echo "error: preamp 8 output did not cross zero within 30 mV"
+else
+  let offset_mv = offset * 1e3
+  echo "offset_mv = $&offset_mv"
+end
+
+* small-signal gain about the balancing input
+let slope = deriv(out)
+let gain = 0
+meas dc gain find slope at=$&offset
+echo "gain = $&gain"
+set gain_keep = "$&gain"
+
+* share of the PMOS sources in the offset, from an operating point at balance
+alter vin dc = $&offset
+op
+let dsrc = @n.xp8.xs1.nsg13_lv_pmos[ids] - @n.xp8.xs2.nsg13_lv_pmos[ids]
+let gmin = (@n.xp8.xm1.nsg13_lv_nmos[gm] + @n.xp8.xm2.nsg13_lv_nmos[gm] + @n.xp8.xm3.nsg13_lv_nmos[gm] + @n.xp8.xm4.nsg13_lv_nmos[gm]) / 4
+let source_offset_mv = dsrc / gmin * 1e3
+let gm_ms = gmin * 1e3
+let tail_ua = (@n.xp8.xt1.nsg13_lv_nmos[ids] + @n.xp8.xt2.nsg13_lv_nmos[ids]) * 1e6
+let source_ua = abs(@n.xp8.xs1.nsg13_lv_pmos[ids]) * 1e6
+let supply_ua = (@n.xp8.xt1.nsg13_lv_nmos[ids] + @n.xp8.xt2.nsg13_lv_nmos[ids] + @n.xp8.xtd.nsg13_lv_nmos[ids]) * 1e6
+let source_gmid = @n.xp8.xs1.nsg13_lv_pmos[gm] / abs(@n.xp8.xs1.nsg13_lv_pmos[ids])
+let input_gmid = @n.xp8.xm1.nsg13_lv_nmos[gm] / @n.xp8.xm1.nsg13_lv_nmos[ids]
+let out_cm = (v(op8) + v(on8)) / 2
+set gm_keep = "$&gmin"
+echo "source_offset_mv = $&source_offset_mv"
+echo "gm_ms = $&gm_ms"
+echo "input_gmid = $&input_gmid"
+echo "source_gmid = $&source_gmid"
+echo "tail_ua = $&tail_ua"
+echo "source_ua = $&source_ua"
+echo "preamp_current_ua = $&supply_ua"
+echo "output_cm_v = $&out_cm"
+
+* 1 LSB step, 63% point from the middle of the input edge
+tran 5p 6n 0 20p
 let out = v(op8) - v(on8)
 meas tran start find out at=0.99n
 meas tran final find out at=5.9n
 let level = start + 0.632*(final - start)
-let tau = 0
+let cross = 0
 meas tran cross when out=$&level cross=1
-let tau = (cross - 1.025n)*1e9
-let l10 = start + 0.1*(final - start)
-let l90 = start + 0.9*(final - start)
+if cross < 1.025n
+  echo "error: step output did not reach 63%"
+else
+  let tau_ns = (cross - 1.025n)*1e9
+  let load_ff = tau_ns * 1e-9 * $gm_keep / $gain_keep * 1e15
+  echo "tau_ns = $&tau_ns"
+  echo "output_load_ff = $&load_ff"
+end
 let l99 = start + 0.99*(final - start)
-meas tran t10 when out=$&l10 cross=1
-meas tran t90 when out=$&l90 cross=1
+let t99 = 0
 meas tran t99 when out=$&l99 cross=1
-let rise = (t90 - t10)*1e9
-let settle = (t99 - 1.025n)*1e9
-echo "preamp_step: output $&start V to $&final V"
-echo "preamp_step: time constant $&tau ns, 10-90 $&rise ns, 1% settling $&settle ns"
+if t99 > 1.025n
+  let settle_ns = (t99 - 1.025n)*1e9
+  echo "settle_1pct_ns = $&settle_ns"
+end
 .endc
 
 .end

@@ -3,6 +3,7 @@
 .include $ROOT/netlist/ladder.sp
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
+.include $ROOT/netlist/reference.sp
 .include $ROOT/netlist/current_comparator.sp
 .include $ROOT/netlist/slice.sp
 
@@ -15,8 +16,7 @@ xladder vdd 0 refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladde
 * bias stand-in
 ibn vdd nbias 5u
 xbn nbias nbias 0 0 sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ NMOS bias unit
-ibp pbias 0 5u
-xbp pbias pbias vdd vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u $ PMOS bias unit
+xreference vdd 0 nbias pref reference
 
 * held input, 0.8 V common mode through 50 ohm
 vcm cm 0 0.8
@@ -33,11 +33,11 @@ vcmp cmp 0 pulse(0 {vdd} 1.545n 50p 50p 1.95n 4n)
 vcmpb cmp_b 0 pulse({vdd} 0 1.545n 50p 50p 1.95n 4n)
 
 * slices 7 to 9 and their neighbour preamps
-xs7 vdd 0 holdp holdn t7 t9 nbias nbias pbias op7 on7 op8 on8 cmp cmp_b op7 on7 il7 ir7 flag7 slice
-xs8 vdd 0 holdp holdn t8 t8 nbias nbias pbias op8 on8 op9 on9 cmp cmp_b op8 on8 il8 ir8 flag8 slice
-xs9 vdd 0 holdp holdn t9 t7 nbias nbias pbias op9 on9 op10 on10 cmp cmp_b op9 on9 il9 ir9 flag9 slice
+xs7 vdd 0 holdp holdn t7 t9 nbias nbias pref op7 on7 op8 on8 cmp cmp_b op7 on7 il7 ir7 flag7 slice
+xs8 vdd 0 holdp holdn t8 t8 nbias nbias pref op8 on8 op9 on9 cmp cmp_b op8 on8 il8 ir8 flag8 slice
+xs9 vdd 0 holdp holdn t9 t7 nbias nbias pref op9 on9 op10 on10 cmp cmp_b op9 on9 il9 ir9 flag9 slice
 vddx vddx 0 {vdd}
-xp10 vddx 0 holdp holdn t10 t6 nbias pbias op10 on10 preamp
+xp10 vddx 0 holdp holdn t10 t6 nbias pref op10 on10 preamp
 xw6 vddx 0 vddx 0 op7 on7 nbias iw6 window
 xw10 vddx 0 op10 on10 0 vddx nbias iw10 window
 cwire_op10 op10 0 10f $ wire load, to slices 9 and 10

@@ -121,16 +121,17 @@ rinn inn_source vinn 50
 
 * converter front end and clocks
 xbias vdd 0 nbias pbias bias
+xreference vdd 0 nbias pref reference
 xclock vdd 0 clk trk trk_b cmp cmp_b dec dec_b pre_b ock dclk clock_gen
 xhold vdd 0 vinp vinn trk trk_b holdp holdn track_hold
 xladder vdd 0 vrefp vrefn {taps} ladder
 
 * pair under test (slices 8 and 9) between its neighbour pairs
-xpair3 vdd 0 holdp holdn tap6 tap10 tap7 tap9 nbias nbias pbias outp6 outn6 outp8 outn8
+xpair3 vdd 0 holdp holdn tap6 tap10 tap7 tap9 nbias nbias pref outp6 outn6 outp8 outn8
 + outp6 outn6 cmp cmp_b dec dec_b left6 right7 won_right6 won_left7 slice_pair
-xpair4 vdd 0 holdp holdn tap8 tap8 tap9 tap7 nbias nbias pbias outp8 outn8 outp10 outn10
+xpair4 vdd 0 holdp holdn tap8 tap8 tap9 tap7 nbias nbias pref outp8 outn8 outp10 outn10
 + outp8 outn8 cmp cmp_b dec dec_b left8 right9 won_right8 won_left9 slice_pair
-xpair5 vdd 0 holdp holdn tap10 tap6 tap11 tap5 nbias nbias pbias outp10 outn10 outp12 outn12
+xpair5 vdd 0 holdp holdn tap10 tap6 tap11 tap5 nbias nbias pref outp10 outn10 outp12 outn12
 + outp10 outn10 cmp cmp_b dec dec_b left10 right11 won_right10 won_left11 slice_pair
 
 * neighbouring latches; the outer two see no current from the slices left out
@@ -144,7 +145,7 @@ copen12 open12 0 4f
 * preamps of the other slices as the hold, tap and bias load
 {preamps}
 * preamp 12 drives the upper window edge of slice 11
-xpre12 vdd 0 holdp holdn tap12 tap4 nbias pbias outp12 outn12 preamp
+xpre12 vdd 0 holdp holdn tap12 tap4 nbias pref outp12 outn12 preamp
 cout12p outp12 0 20f
 cout12n outn12 0 20f
 
@@ -165,7 +166,7 @@ def pair_deck(title, points, include=""):
     preamps = []
     for k in [*range(0, 6), *range(13, 16)]:
         tail = "0" if k == 0 else "nbias"
-        preamps += [f"xpre{k} vdd 0 holdp holdn {tap(k)} {tap(16 - k)} {tail} pbias outp{k} outn{k} preamp",
+        preamps += [f"xpre{k} vdd 0 holdp holdn {tap(k)} {tap(16 - k)} {tail} pref outp{k} outn{k} preamp",
                     f"cout{k}p outp{k} 0 20f", f"cout{k}n outn{k} 0 20f"]
     inputs = []
     for c in range(16):
@@ -204,7 +205,7 @@ def flag_deck():
     return deck.replace("\n.save", "\n" + "\n".join(measures) + "\n.save")
 
 
-SHARE_GROUPS = {"xbias": "bias", "xclock": "clock", "xhold": "hold", "xladder": "ladder", "xpair": "slices",
+SHARE_GROUPS = {"xbias": "bias", "xreference": "bias", "xclock": "clock", "xhold": "hold", "xladder": "ladder", "xpair": "slices",
                 "xlatch": "latches", "xrom": "rom", "xregister": "register"}
 
 

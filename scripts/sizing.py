@@ -14,13 +14,25 @@ UNIT_CURRENT = 5e-6
 NMOS_UNIT = (2.0, 1.0)
 PMOS_UNIT = (6.0, 1.0)
 NMOS_AVT = 3.9e-3
+PMOS_AVT = 2.2e-3
 
-PREAMP_TAIL = 100e-6
-SOURCE_SHARE = 0.8
-LOAD_DROP = 0.23
-WINDOW_TAIL = 15e-6
+# preamp: time constant, gain and offset settled together
+PREAMP_GAIN = 3.0
+PREAMP_TAU = 0.3e-9
+PREAMP_LOAD = 82e-15  # window gates 18 fF, wire 18 fF, the rest its own drains and neutralisers
+PREAMP_OFFSET = 3.2e-3
+PREAMP_TAIL = 65e-6  # a pair, held by the power budget
+SOURCE_FINGERS = 6
+LOAD_OHMS = 10.06e3
+
+# window, comparator and copies
+WINDOW_TAIL_UNITS = 4
+WINDOW_LENGTH = 0.29
+WINDOW_AREA = 1.7
+MIRROR_LENGTH = 0.25
+MIRROR_AREA = 2.0
 REFERENCE_RATIO = 1.25
-COMPARATOR_LEVEL = 0.15
+COMPARATOR_OHMS = 9.65e3
 LADDER_CURRENT = 100e-6
 
 
@@ -70,47 +82,62 @@ def sizes():
     gmid, rppd = read_tables()
     found = []
 
-    # preamp
-    share = SOURCE_SHARE * PREAMP_TAIL / 2
-    found += [Device("preamp", name, NMOS_UNIT[0] * units(PREAMP_TAIL / 2), NMOS_UNIT[1], int(units(PREAMP_TAIL / 2)),
-                     "half the tail current as bias units") for name in ("xt1", "xt2")]
-    found += [Device("preamp", name, PMOS_UNIT[0] * units(share), PMOS_UNIT[1], int(units(share)),
-                     "four fifths of the output current as bias units") for name in ("xs1", "xs2")]
-    input_area = 8.0
-    input_length = 0.5
+    # preamp inputs at the offset line, four devices in two pairs
+    input_area = (2 * NMOS_AVT / PREAMP_OFFSET) ** 2
+    input_area = round(input_area * 2) / 2
+    input_length = 0.3
     found += [Device("preamp", name, input_area / input_length, input_length, 4,
-                     f"{input_area:g} um2 gives {NMOS_AVT * 1e3 / math.sqrt(input_area):.2f} mV a device") for name in ("xm1", "xm2", "xm3", "xm4")]
-    load = LOAD_DROP / (PREAMP_TAIL / 2 - share)
-    found += [Device("preamp", name, 0.5, resistor_length(rppd, load, 0.5, 5.0), 1, f"{load / 1e3:.1f} kohm for a {LOAD_DROP} V drop")
+                     f"{input_area:g} um2, {NMOS_AVT * 2e3 / math.sqrt(input_area):.2f} mV for the four") for name in ("xm1", "xm2", "xm3", "xm4")]
+
+    # preamp current from gm = A C / tau, against the current that the power budget allows
+    needed_gm = PREAMP_GAIN * PREAMP_LOAD / PREAMP_TAU
+    for corner in ("typ", "slow_cold", "slow_hot"):
+        point = lookup(gmid, corner, "nmos", input_length, PREAMP_TAIL / 2 / (input_area / input_length))
+        gm = float(point["gm_id"]) * PREAMP_TAIL / 2
+        print(f"sizing: preamp at {corner}: gm/ID {float(point['gm_id']):.1f} /V, gm {gm * 1e3:.2f} mS against {needed_gm * 1e3:.2f} mS, "
+              f"tau about {PREAMP_GAIN * PREAMP_LOAD / gm * 1e9:.2f} ns, vgs {float(point['vgs']):.2f} V")
+    tail_units = round(units(PREAMP_TAIL))
+    found += [Device("preamp", name, NMOS_UNIT[0] * tail_units, NMOS_UNIT[1], tail_units, "the pair current as bias units")
+              for name in ("xt1", "xt2")]
+    found += [Device("preamp", "xtd", *NMOS_UNIT, 1, "one bias unit into the source diode"),
+              Device("preamp", "xsd", 0.4, 0.5, 1, "one source finger as the diode")]
+    found += [Device("preamp", name, 0.4 * SOURCE_FINGERS, 0.5, SOURCE_FINGERS, f"{SOURCE_FINGERS} diode fingers")
+              for name in ("xs1", "xs2")]
+    found += [Device("preamp", name, 0.5, resistor_length(rppd, LOAD_OHMS, 0.5, 0.1), 1, f"{LOAD_OHMS / 1e3:.2f} kohm")
               for name in ("xr1", "xr2")]
+    found += [Device("preamp", name, 8.0, 0.13, 2, "hold-side neutraliser") for name in ("xn1", "xn4")]
 
-    # window
-    found += [Device("window", name, NMOS_UNIT[0] * units(WINDOW_TAIL), NMOS_UNIT[1], int(units(WINDOW_TAIL)), "IB as bias units")
+    # window pairs at their offset line, self-cascoded tails
+    window_width = round(WINDOW_AREA / WINDOW_LENGTH)
+    found += [Device("window", name, window_width, WINDOW_LENGTH, 2, f"{window_width * WINDOW_LENGTH:.2f} um2")
+              for name in ("xl1", "xl2", "xu1", "xu2")]
+    found += [Device("window", name, NMOS_UNIT[0] * WINDOW_TAIL_UNITS, NMOS_UNIT[1], WINDOW_TAIL_UNITS, "IB as bias units")
               for name in ("xtl", "xtu")]
-    found += [Device("window", name, 4.0, 0.25, 1, "1 um2, small gate load on the preamp") for name in ("xl1", "xl2", "xu1", "xu2")]
-    found += [Device("window", "xd", 4.0, 0.25, 1, "short for fT, because IWG carries ten times its gate"),
-              Device("window", "xdd", 2.0, 0.25, 1, "half the summing diode")]
+    found += [Device("window", name, 4 * NMOS_UNIT[0] * WINDOW_TAIL_UNITS, NMOS_UNIT[1], 2 * WINDOW_TAIL_UNITS, "four times the lower device")
+              for name in ("xcl", "xcu")]
 
-    # comparator and slice copies
-    reference = REFERENCE_RATIO * WINDOW_TAIL
-    found += [Device("current_comparator", "xcopy", 4.0, 0.25, 1, "1x the window diode"),
-              Device("current_comparator", "xref", PMOS_UNIT[0] * units(reference), PMOS_UNIT[1], 5,
-                     f"Iref = {REFERENCE_RATIO} IB as bias units, 4.5 um fingers")]
-    level = COMPARATOR_LEVEL / reference
-    found += [Device("current_comparator", name, 1.0, resistor_length(rppd, level, 1.0, 5.0), 1, f"{level / 1e3:.1f} kohm for {COMPARATOR_LEVEL} V at Iref")
-              for name in ("xra", "xrb")]
-    found += [Device("slice", name, 16.0, 0.25, 4, "4x the window diode") for name in ("xcl", "xcr")]
+    # summing diode, its copies and the reference, all on one mirror size
+    mirror_width = MIRROR_AREA / MIRROR_LENGTH
+    mismatch = PMOS_AVT / math.sqrt(MIRROR_AREA)
+    found += [Device("window", "xd", mirror_width, MIRROR_LENGTH, 4, f"{mismatch * 1e3:.2f} mV a mirror device"),
+              Device("window", "xdd", mirror_width / 2, MIRROR_LENGTH, 2, "half the summing diode")]
+    found += [Device("current_comparator", name, mirror_width, MIRROR_LENGTH, 4, "1x the summing diode")
+              for name in ("xcopy", "xcl", "xcr")]
+    found += [Device("current_comparator", "xref", mirror_width, MIRROR_LENGTH, 4, "1x the reference diode")]
+    found += [Device("current_comparator", name, 0.6, 0.5, 1, "flag-gated boost, fully on") for name in ("xbl", "xbr")]
+
+    # reference line, drawn like a window tail and its summing diode
+    reference_units = round(REFERENCE_RATIO * WINDOW_TAIL_UNITS)
+    found += [Device("reference", "xtail", NMOS_UNIT[0] * reference_units, NMOS_UNIT[1], reference_units, f"Iref = {REFERENCE_RATIO} IB as bias units"),
+              Device("reference", "xcasc", 4 * NMOS_UNIT[0] * reference_units, NMOS_UNIT[1], 2 * reference_units, "four times the lower device"),
+              Device("reference", "xdiode", mirror_width, MIRROR_LENGTH, 4, "1x the summing diode")]
+    found += [Device("current_comparator", name, 0.5, resistor_length(rppd, COMPARATOR_OHMS, 0.5, 0.1), 1,
+                     f"{COMPARATOR_OHMS / 1e3:.2f} kohm") for name in ("xra", "xrb")]
 
     # ladder
     segment = (0.96 - 0.64) / 16 / LADDER_CURRENT
     found += [Device("ladder", f"xr{index}", 4.0, resistor_length(rppd, segment, 4.0, 0.01), 1, f"{segment:g} ohm a segment")
               for index in range(1, 17)]
-
-    # checks against the tables
-    for corner in ("typ", "slow_hot", "slow_cold", "fast_cold"):
-        point = lookup(gmid, corner, "nmos", input_length, PREAMP_TAIL / 4 / (input_area / input_length))
-        print(f"sizing: preamp input at {corner}: vgs {float(point['vgs']):.2f} V, gm/ID {float(point['gm_id']):.1f} /V, "
-              f"vdsat {float(point['vdsat']):.3f} V")
     return found
 
 

@@ -13,7 +13,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "harflash.limits.toml"
-LENGTHS_UM = (0.13, 0.18, 0.25, 0.5, 1.0, 2.0)
+LENGTHS_UM = (0.13, 0.18, 0.25, 0.3, 0.5, 1.0, 2.0)
 WIDTH_UM = 10.0
 VDS = 0.5
 STEP = 0.01

@@ -2,38 +2,44 @@
 
 harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
-This is a first cut. Every analog block is transistors and the whole converter converts every code centre at all four corners, while most rows of the specification are still open (see the results below and signoff/pending). A faster slice and a comparator that holds under mismatch are designed block by block (doc/design_notes.md) but are not yet in the converter.
+This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The slice pair is drawn (layout/slice_pair.py) and passes DRC and LVS, but its first drawing carries too much wiring to replace the schematic in the converter.
 
 ```
 VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
 VREFP,VREFN -> ladder -> TAP1..TAP15 ----+      (slice c: window between thresholds c and c+1)
                                                                  |
-  decision_latch c|c+1 (15) <-- flag-gated 4 x Iw copies --------+
+  decision_latch c|c+1 (15) <-- flag-gated 1 x Iw copies --------+
         |
   row c = slice c won both latches --> rom (Gray G3..G0 and valid V) --> output_register --> D[3:0]
-CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bias -> NBIAS, PBIAS
+CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bias -> NBIAS -> reference -> PREF
 ```
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the design of commit 19c377e, and `signoff run` in CI on commit 5e3f737 printed the same figures, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). No figure is from an extracted layout or from the model yet.
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the revised slice before its commit, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). These runs used `rshunt=1e10` or `1e11` without `trtol=3`, which the configuration now sets. The row pair_decision_extracted comes from the extracted slice pair. No figure is from the model yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
 | function_typ, function: wrong codes over the centres and overranges (codes) | 0 | 0 | 0 | 0 | 0 | met |
-| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.375 | 0.250 | 0.250 | 0.375 | met |
-| missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
-| worst transition error on the ramp, no mismatch (ramp) | | 0.247 LSB | 0.126 LSB | 0.249 LSB | 0.250 LSB | printed |
-| transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 0 of 20 on the former ramp bench | | | open |
-| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 2 | 15 (19 empty rows) | 15 (5 empty rows) | 2 | open |
-| pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 1.99 | | open |
-| power at 250 MS/s (power) | 5.5 mW | 5.28 | | | | met |
+| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.251 | 0.250 | 0.250 | | met at three corners, fast_cold not yet run with the final options |
+| missing_codes (ramp) | 0 | 0 | 0 | 0 | | met at three corners |
+| worst transition error on the ramp, no mismatch (ramp) | | 0.128 LSB | 0.126 LSB | 0.250 LSB | | printed |
+| transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 0 of 1 (sample 2) | | | open |
+| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | 1 | met |
+| aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.50 ns | 0.66 ns | printed |
+| pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 2.00 | | open |
+| pair_decision_extracted (signoff/slice_pair.toml, extracted pair) | 1.6 ns | | 1.99 | 2.00 | | open |
+| power at 250 MS/s (power) | 5.5 mW | 5.44 | | | | met |
 | bias_startup: ramp end to bias within 5% (startup) | 1000 ns | 610 | 786 | 828 | 410 | met |
-| function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 7 | | | | open |
+| function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 0 | | | | met |
 | sndr, model_agreement: error model | | | | | | not built |
 | logic rows: RTL bench, reset test and flow | | | | | | not built |
 
-The figures above were measured with the former benches (codes at two conversions a level, a 136-point ramp). The benches now take one conversion a level on codes, and 121 ramp points at 8 a LSB from half an LSB below transition 1 to half an LSB above transition 15, with points exactly at +-0.25 and +-0.35 LSB of each ideal transition. DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The transitions bench converts each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, each point after one on the other side, and a mismatch sample passes when every conversion is valid and on its own side. sine31 also prints aperture_lag_ns, the shift of the input before the sampling edge that best matches the codes. The open rows and their reasons are listed in signoff/pending, which CI prints. signoff/slice_pair.toml holds the drawn pair's row; until the pair is drawn it runs on the schematic.
+The power divides as follows at typ (review/power_share.sp, with 14-unit preamp tails, 5.57 mW in all): slices 4.61 mW, clock generation 0.59 mW, track-and-hold 0.11 mW, bias and reference 0.11 mW, register 0.07 mW, ROM 0.06 mW and latches 0.01 mW. The 13-unit tails take about 0.16 mW off the slices.
+
+The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (130 devices, 25 ports). It covers 19,660 um2 (332 x 59 um), and its extraction holds 1.33 pF of wiring.
+
+The codes bench takes one conversion a level, and the ramp 121 points at 8 a LSB from half an LSB below transition 1 to half an LSB above transition 15, with points exactly at +-0.25 and +-0.35 LSB of each ideal transition. DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The transitions bench converts each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, each point after one on the other side, and a mismatch sample passes when every conversion is valid and on its own side. sine31 also prints aperture_lag_ns, the shift of the input before the sampling edge that best matches the codes. The open rows and their reasons are listed in signoff/pending, which CI prints.
 
 ## Sign-off
 
@@ -50,7 +56,7 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints the wall and CPU time that it took. Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores.
 
-Other targets: `make sizing` prints every sized device with its reason, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
+Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
 ## Ports
 
@@ -74,6 +80,7 @@ Other targets: `make sizing` prints every sized device with its reason, `make be
 | harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
 | scripts/ | gm/ID tables, sizing, bench writer, review runner |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
-| doc/ | design notes and the design review record |
+| layout/ | the gdstk script that draws the slice pair from its netlist |
+| doc/ | design notes, the design review record and the layout picture |
 
-Python 3.11 with NumPy and pytest is used. The gm/ID tables come from DC sweeps of sg13_lv_nmos and sg13_lv_pmos at six lengths and the four corners of the lock, and of rppd, written to build/tables by `make tables`.
+Python 3.11 with NumPy, pytest and gdstk is used, and KLayout generates the kit's device cells. The gm/ID tables come from DC sweeps of sg13_lv_nmos and sg13_lv_pmos at seven lengths and the four corners of the lock, and of rppd, written to build/tables by `make tables`.

@@ -32,11 +32,11 @@ Each note is a failure met while the first cut was built, with its cause and its
 
 ## Open
 
-**Recovery from full-scale steps.** After a step of nearly full scale the held value is about 10 mV short at the end of track, because the Miller charge of the sixteen preamp inputs (gain 4.8) settles with the preamp's own time constant of 0.87 ns. The preamp and the window mirror then still lag at the strobe, so the code after a full-scale step is often one code off, and some conversions find no slice above Iref. The ascending code centres (codes bench) are correct at typ, while the same centres after full-scale steps (codes_swing bench) and the 31 MHz sine are not. The preamp time constant (0.87 ns against the planned 0.5 ns) and the mirror settling are the causes, and the strobe timing cannot hide them, because the hold phase ends 2 ns after the sampling edge.
+**Recovery from full-scale steps.** The preamp settles with 0.51 ns at slow_cold, and from a 590 mV overdrive it still lags at the next sampling edge. The codes after full-scale steps (codes_swing) and the 31 MHz sine are now within their rows, but the pair decision after a full-scale sample is not (attempts below).
 
-**Close decisions can read the wrong neighbour.** With the low-threshold sense inverters both outputs of a close pair go high for up to 0.6 ns before the loser drops, and the precharged ROM keeps the OR of the two Gray codes. The code is then that of the neighbour that holds the differing bit, which can bias transitions. A delayed evaluate phase in the ROM would remove it.
+**Flag kick on IWG.** When a flag rises the copy switches pull charge through the copies' gate-drain capacitance, and Iw jumps by about 35%. It falls by about 40% when the flag drops and is still about 25% low at the next sampling edge (review/slice_step.sp). Copies steered to a dump instead of switched off would stop the kick, at about 0.6 mW for sixteen slices, which the power row does not allow.
 
-**Ladder recovery.** The taps recover from a preamp kick to within 0.5 mV in 1.6 to 2.7 ns, against the planned 0.2 ns (review/ladder_taps.sp). The slow part is the preamp outputs coupling back through the input devices.
+**Close decisions.** The ROM now evaluates only after PRE_B, so a pair that was undecided for a while leaves one Gray word. A close pair still raises both rows for up to 1.2 ns at slow_cold (review/decision_latch_resolve.sp), and where both rows are high at PRE_B the OR of their words is read.
 
 ## Simulation cost
 
@@ -60,38 +60,58 @@ Each attempt below is a whole-converter run of `signoff sim` on the schematic.
 1. Later strobes: 1.99 ns at slow_cold and slow_hot, which is the end of the hold phase, because no row rose.
 2. The planned strobes (CMP 0.94 ns, DEC 1.16 ns at slow_cold) with drivers sized for the real loads: again 1.99 ns at both corners, because slices 8 and 9 did not flag at slow_cold. The held value drooped from 41 mV to 28 mV through the preamps' Miller charge after the full-scale sample, and IWG was still settling at the strobe. The planned strobes also gave 24 and 26 wrong codes on the codes bench at slow_cold and slow_hot, where the later strobes give none, so the later strobes were kept. The row needs faster preamps and mirrors, not other strobe times.
 
-## Revision of the slice, block by block
+## Revision of the slice
 
-The revised blocks were designed against the budgets of the revision (preamp 0.3 ns, comparator offset 0.05 IB, IWG 0.12 ns, CMP by 0.9 ns and DEC by 1.2 ns at slow_cold) with their block testbenches, and one integration was tried at typ. The integration failed, so the committed converter keeps the first-cut slice and clock generator, and the figures below are from block testbenches on the schematic, run with `scripts/run_deck.py`.
+The revised slice replaced the first cut in the converter. Its blocks were first designed against the budgets of the revision (preamp 0.3 ns, comparator offset 0.05 IB, IWG 0.12 ns, CMP by 0.9 ns and DEC by 1.2 ns at slow_cold) with their block testbenches, and then changed again while they were integrated. The table gives the block testbench figures (schematic, `scripts/run_deck.py`) of the sizes now in netlist/.
 
-| block | budget | measured | corner and samples |
+| block | budget | measured | testbench, corner and samples |
 |---|---|---|---|
-| preamp, 20u/0.3u inputs, 149 uA | tau 0.3 ns, gain 3 to 4, offset 3.5 mV | tau 0.50 ns (slow_cold), 0.40 ns (slow_hot); gain 2.97 to 3.97; offset sigma 3.61 mV, sources 0.72 mV | four corners; 30 seeds at slow_cold |
-| preamp output load | 52 fF in the plan | 82 fF (window gates 18 fF, wire 18 fF, the rest the preamp's own drains and neutralisers) | slow_cold |
-| held value after a full-scale step | droop under 2 mV, taps within 0.5 mV | droop 0.99 mV, taps 0.76 mV (slow_cold); 0.75 mV and 0.09 mV (slow_hot) | no mismatch |
-| comparator, 1x copy, self-reset second stage | offset 0.05 IB, no wrong flag, 0.1 IB in 0.25 ns | offset sigma 0.050 IB, no wrong flag, 0.51 ns | 30 seeds at slow_cold |
-| comparator threshold over corners | | 1.08 IB (fast_cold) to 1.30 IB (slow_cold) | no mismatch |
-| IWG | tau 0.12 ns | 0.30 to 0.45 ns | four corners |
-| clock_gen | CMP 0.9 ns, DEC 1.2 ns at slow_cold | CMP 0.90 ns, DEC 1.17 ns, PRE_B 1.55 ns, hold margin 0.25 ns at fast_cold | four corners |
+| preamp, 20u/0.3u inputs, 13-unit tails (65 uA each), six source fingers | tau 0.3 ns, gain 3 to 4 | tau 0.51 ns (slow_cold), 0.39 ns (slow_hot); gain 3.83 (slow_cold), 2.97 (slow_hot); output common mode 0.61 V at slow_hot | review/preamp_step.sp, no mismatch, measured with 14-unit tails |
+| preamp offset, including its sources | 3.5 mV sigma | 3.61 mV, sources 0.72 mV | 30 seeds at slow_cold, first revision (eight source fingers) |
+| preamp output load | 52 fF in the plan | 81 to 82 fF (window gates 18 fF, wire 18 fF, the rest its own drains and neutralisers) | review/preamp_step.sp |
+| held value after a full-scale step | droop under 2 mV, taps within 0.5 mV | droop 0.99 mV, taps 0.76 mV (slow_cold); 0.75 mV and 0.09 mV (slow_hot) | review/hold_droop.sp, first revision |
+| comparator, 1x copy and reference | offset 0.05 IB, no wrong flag, 0.1 IB in 0.25 ns | no wrong flag, 0.56 ns for 0.1 IB, threshold 1.31 IB | review/current_comparator_step.sp, slow_cold, no mismatch |
+| IWG with diode, comparator copy and two 1x latch copies | tau 0.12 ns | rising 0.33 ns, falling 0.42 ns | review/current_comparator_step.sp, slow_cold |
+| strobes at slow_cold | CMP 0.9 ns, DEC 1.2 ns | CMP 0.82 ns, DEC 1.25 ns, PRE_B 1.72 ns, OCK 2.78 ns before its last two stages | converter probe of the transitions bench, sample 2 |
 
-**Preamp load larger than planned.** The revised preamp carries 82 fF on each output, not 52 fF. A 0.3 ns time constant at gain 3 would need about 0.82 mS a device, near 290 uA a preamp, so the power budget was held and the time constant missed. Input devices of 12u/0.5u, 16u/0.375u and 20u/0.3u gave C/gm of 0.147, 0.134 and 0.128 ns.
+The settle, offset and power table (DR12) reads as follows at typ. The preamp needs gm = A C / tau = 3 x 82 fF / 0.3 ns = 0.82 mS on each input device. `make sizing` looks this up in the gm/ID table at l = 0.3 um: at 32.5 uA a device gm/ID is 20 /V at typ, 25 /V at slow_cold and 17.4 /V at slow_hot, which gives 0.65, 0.81 and 0.57 mS. The measured time constant is longer than A C / gm, because the rppd loads add their own distributed capacitance. A 0.3 ns preamp would need about 290 uA a preamp, 2 mW more than the limit allows, so the power row holds the current and the time constant is missed.
 
-**Neutralisers.** Hold-side devices as wide as the inputs overcancelled the Miller charge (+2.0 mV droop), none left -4.8 mV, and 8 um devices gave +-1 mV. Tap-side neutralisers doubled the common-mode kick into the ladder and were left out. The neutralisers raised the third harmonic of the held samples from 0.95 to 3.1 mV at slow_cold, for a reason not yet found.
+**Half-size latch copies too slow.** With half copies (7 to 15 uA) the decision latch, still sized for 120 uA, resolved after OCK and gave 15 wrong codes at typ. The copies are now 1x, and a small PMOS on each latch input, switched fully on by FLAG_B, adds 10 to 40 uA. The latch was shrunk for these currents (cross pair 1u/0.3u, sense inverters 1u/0.5u and 0.25u/0.5u, resets 0.3u). A lone winner now crosses the sense threshold 0.14 ns after its flag at slow_cold, against 0.3 ns before. A cross pair of 2u/0.6u for better matching left the transition errors of the mismatch sample unchanged and made the rows later, so it was taken back. Without the boost no row rose in time at slow_cold.
 
-**Tap capacitors slow the ladder.** The preamps' output common mode moves about 80 mV between a steered and a balanced preamp and kicks every tap the same way. With 0.3 pF on each tap the string's slowest mode is about 2 ns, which is the first cut's 1.6 to 2.7 ns recovery. Bare taps recover to 0.09 mV by the strobe at slow_hot.
+**ROM rows waited for PRE_B.** Gating each row with PRE_B delayed every row until after PRE_B rose (1.55 ns at slow_cold), so pair_decision could not be met. The cells of each column now share a foot that PRE_B grounds, and the rows are plain NAND and inverter drivers again. The columns still discharge only after the latches have resolved.
 
-**Comparator kick.** A tail switch that pulled the first stage's common source to VDD kicked the load nodes by +0.17 V, differentially. A small keeper on the common source while CMP is low and a narrower switch keep the differential at the decision near 0.8 of its static value. A common-mode kick of 0.1 to 0.2 V remains and recovers in 0.3 to 0.5 ns.
+**Register setup at the slow corners.** With the later rows the Gray decode reached the register after OCK at slow_cold and slow_hot, and the low bits dropped (codes 5, 6 and 7 read 4). OCK now follows four more stages of the output delay chain, 0.25 ns later at slow_cold, and still rises well before PRE_B falls.
 
-**IWG in triode.** At slow_cold IWG sits at 0.43 to 0.49 V, about the window pairs' common source, so the window devices are in triode and their drain conductance cancels most of the diode's gm. A diode twice as wide took the time constant only from 0.36 to 0.30 ns. The preamp output common mode must come down by about 0.15 V, or the summing node must be folded or cascoded.
+**Comparator threshold over corners.** Iref was a copy of the bias block's PMOS line, while IB comes from the window's self-cascoded NMOS tails, so Iref / IB moved from 1.30 at slow_cold to 1.08 at fast_cold. At fast_cold far slices then flagged and every code read 10 (the OR of the rows). A reference block (netlist/reference.sp) now sinks 1.25 IB through a tail drawn like the window's (five units against four) into a diode drawn like the summing diode, and each comparator's Iref is a 1x copy of that diode. The codes bench reads no wrong code at fast_cold afterwards.
 
-**Integration at typ.** With the revised blocks together the codes bench gave 15 wrong codes at typ. Half-size latch copies (7 to 15 uA) left the decision latch, still sized for 120 uA, so slow that the rows rose after OCK. With 4x copies the rows were valid 1.6 ns after the edge, but a slice that had flagged in the previous conversion flagged again about 0.3 ns after the others, because of the comparator's kick recovery. The decision latch must be resized for the smaller copies before the revision can replace the first cut.
+**Latches integrated the order of the flags.** DEC rose before the flags of the slow corners were valid, so a latch integrated whichever copy switched on first. DEC now follows two more strobe stages (1.25 ns at slow_cold, about 0.4 ns after CMP), and PRE_B two more again.
 
-**Clock generator.** PRE_B switched with DEC, so the ROM kept the OR of an unresolved pair. Each ROM row is now gated by PRE_B, which rises about 0.35 ns after DEC at slow_cold. A long-channel precharge stage delayed PRE_B so much at slow_hot that it fell into the next conversion, and OCK was first one inversion off. Both were mended in the revised clock generator.
+**Preamp output common mode.** Five source fingers lowered the output common mode enough for the window devices, but the gain at slow_hot fell to 2.81 and the end codes at slow_hot (1, 13 and 14) were read one off. Six fingers keep the gain at 2.97 with the output common mode 0.1 V below the eight-finger preamp.
+
+**Power.** With 14-unit preamp tails the power bench read 5.60 mW at typ, over the 5.5 mW limit (slices 4.61 mW, clocks 0.59 mW, review/power_share.sp). Thirteen-unit tails gave 5.44 mW.
+
+**Operating point in mismatch samples.** One mismatch sample at slow_cold stopped at the operating point (a singular matrix at the noise node of a comparator input device). A 100 Gohm shunt on every node (`rshunt=1e11`) converges in that sample and in the fast_cold transient, where 10 Gohm stopped with a time step too small.
+
+**Transition errors under mismatch.** In mismatch sample 2 at slow_cold the transitions bench read 7 of 60 conversions on the wrong side, all at transitions 3, 5 and 7, some 14 mV inside the right code. Probes showed preamp 5 about 8.5 mV low against its tap, its slice not flagged although its window edge saw 17 mV, and the pair latch choosing the lower slice when both flagged. The same deck without mismatch put every conversion on its side at +-0.25 LSB. The offsets of the preamp, the window's flag and the latch together exceed the 4 mV budget, and this is not resolved.
+
+## The drawn slice pair
+
+layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every device with its netlist size from the kit's PCells, and places the PMOS devices in one row and the NMOS devices and resistors in another, with one Metal4 track a net in the channel between them. The preamp inputs form a common-centroid group with end dummies, the window pairs and the latch's cross pair are interdigitated, and the upper slice mirrors the lower one about the latch. The estimated wire loads are left out of the drawing, and the script writes the schematic that LVS compares (build/lvs/slice_pair.sp) without them.
+
+**Minimum Metal1 area.** The shrunk latch devices (0.25 and 0.3 um wide) left drain landings of 0.084 um2, under the 0.09 um2 rule. Each drain landing is now 0.32 by 0.29 um.
+
+**Wiring of the first drawing.** The long rows put 76 fF on each preamp output (8 fF estimated), about 55 fF on each hold rail, 47 fF on each IWG and 28 fF on each latch node, 1.33 pF in all. With the eight pairs extracted, the comparators flagged 1.9 ns after the sampling edge at slow_cold and the codes bench read no valid row. Wider track spacing cut the coupling from HOLDN to the upper preamp output from 34 to 14 fF. The pair needs a compact two-dimensional placement before the converter can use it, so the converter still simulates the schematic with its estimated wire loads.
 
 ## Attempts at missed limits, continued
 
 **transition_yield.**
-2. Revised comparator in its block bench: no wrong flag over 30 samples at slow_cold, offset sigma 0.050 IB. Not yet in the converter, so the row is still read on the first cut.
+2. Revised comparator in its block bench: no wrong flag over 30 samples at slow_cold, offset sigma 0.050 IB.
+3. Revised slice in the converter (1x copies with boosts, reference block, footed ROM, later DEC and OCK): mismatch sample 2 at slow_cold put 7 of 60 conversions on the wrong side, at transitions 3, 5 and 7; no sample passed. A 2u/0.6u latch cross pair changed nothing, and removing the boost left no row in time. The latch path alone measures 1.82 mV sigma over 20 samples at slow_cold (review/decision_latch_resolve.sp), partly because a flag that arrives after DEC gives its slice a head start.
 
-**sine_error and pair_decision.**
-4. Revised preamp (0.40 to 0.50 ns), comparator and clock generator together: 15 wrong codes on the codes bench at typ, so neither row was run on the revision.
+**sine_error.**
+4. Revised preamp, comparator and clock generator with half-size latch copies: 15 wrong codes on the codes bench at typ.
+5. The revised slice as committed: 1 LSB at all four corners (met), aperture lag 0.50 to 0.66 ns.
+
+**pair_decision.**
+3. Revised slice: 1.99 ns at slow_cold and slow_hot, because the wrong slice wins. Preamp 9 is still recovering from its 590 mV overdrive at the sampling edge (its output crosses zero about 0.1 ns after the edge at typ), so the upper slice's window current rises late. A lone winner's row rises 1.8 ns after the edge at slow_cold.
+4. The extracted pair: 1.99 ns at slow_cold and slow_hot.
