@@ -106,7 +106,8 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every dev
 
 **transition_yield.**
 2. Revised comparator in its block bench: no wrong flag over 30 samples at slow_cold, offset sigma 0.050 IB.
-3. Revised slice in the converter (1x copies with boosts, reference block, footed ROM, later DEC and OCK): mismatch sample 2 at slow_cold put 7 of 60 conversions on the wrong side, at transitions 3, 5 and 7; no sample passed. A 2u/0.6u latch cross pair changed nothing, and removing the boost left no row in time. The latch path alone measures 1.82 mV sigma over 20 samples at slow_cold (review/decision_latch_resolve.sp), partly because a flag that arrives after DEC gives its slice a head start.
+3. Revised slice in the converter (1x copies with boosts, reference block, footed ROM, later DEC and OCK): mismatch sample 2 at slow_cold put 7 of 60 conversions on the wrong side, at transitions 3, 5 and 7; no sample passed. A 2u/0.6u latch cross pair changed nothing, and removing the boost left no row in time.
+4. The slice as committed (six source fingers, 13-unit tails, OCK four stages later): 3 of 10 samples pass at slow_cold, 1 of 10 within 0.25 LSB, the worst bound 1.35 LSB. The latch path alone measures 1.82 mV sigma over 20 samples at slow_cold (review/decision_latch_resolve.sp), partly because a flag that arrives after DEC gives its slice a head start.
 
 **sine_error.**
 4. Revised preamp, comparator and clock generator with half-size latch copies: 15 wrong codes on the codes bench at typ.
