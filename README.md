@@ -16,14 +16,14 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the revised slice before its commit, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). These runs used `rshunt=1e10` or `1e11` without `trtol=3`, which the configuration now sets. The row pair_decision_extracted comes from the extracted slice pair. No figure is from the model yet.
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the revised slice before its commit, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). These runs used trapezoidal integration with `rshunt=1e10` or `1e11`; the configuration now adds `xmu=0.49`, which damps the trapezoidal rule, because the ramp at fast_cold stopped with a time step too small on VREFP without it (the fast_cold ramp figures below are from a run with `xmu=0.49`). The row pair_decision_extracted comes from the extracted slice pair. No figure is from the model yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
 | function_typ, function: wrong codes over the centres and overranges (codes) | 0 | 0 | 0 | 0 | 0 | met |
-| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.251 | 0.250 | 0.250 | | met at three corners, fast_cold not yet run with the final options |
-| missing_codes (ramp) | 0 | 0 | 0 | 0 | | met at three corners |
-| worst transition error on the ramp, no mismatch (ramp) | | 0.128 LSB | 0.126 LSB | 0.250 LSB | | printed |
+| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.251 | 0.250 | 0.250 | 0.250 | met |
+| missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
+| worst transition error on the ramp, no mismatch (ramp) | | 0.128 LSB | 0.126 LSB | 0.250 LSB | 0.250 LSB | printed |
 | transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 3 of 10 (within 0.25 LSB: 1 of 10) | | | open |
 | sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | 1 | met |
 | aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.50 ns | 0.66 ns | printed |

@@ -92,6 +92,8 @@ The settle, offset and power table (DR12) reads as follows at typ. The preamp ne
 
 **Operating point in mismatch samples.** One mismatch sample at slow_cold stopped at the operating point (a singular matrix at the noise node of a comparator input device). A 100 Gohm shunt on every node (`rshunt=1e11`) converges in that sample and in the fast_cold transient, where 10 Gohm stopped with a time step too small.
 
+**Time step too small on VREFP.** Without tap capacitors the ladder nodes are fast, and the fast_cold ramp stopped with a time step too small on VREFP (at 154 ns, and at 218 and 474 ns after 0.3 pF of decoupling was added at each end, with `rshunt` of 1e12 and 1e11 and with `trtol=3`). A damped trapezoidal rule (`xmu=0.49`) ran the whole ramp at fast_cold, with DNL 0.25 LSB. Gear integration also got further but costs more CPU.
+
 **Transition errors under mismatch.** In mismatch sample 2 at slow_cold the transitions bench read 7 of 60 conversions on the wrong side, all at transitions 3, 5 and 7, some 14 mV inside the right code. Probes showed preamp 5 about 8.5 mV low against its tap, its slice not flagged although its window edge saw 17 mV, and the pair latch choosing the lower slice when both flagged. The same deck without mismatch put every conversion on its side at +-0.25 LSB. The offsets of the preamp, the window's flag and the latch together exceed the 4 mV budget, and this is not resolved.
 
 ## The drawn slice pair
