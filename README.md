@@ -25,7 +25,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
 | worst transition error on the ramp, no mismatch (ramp) | | 0.128 LSB | 0.126 LSB | 0.250 LSB | 0.250 LSB | printed |
 | transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 3 of 10 (within 0.25 LSB: 1 of 10) | | | open |
-| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | 1 | met |
+| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | 1 before the last options, no value in CI (time step too small) | open at fast_cold |
 | aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.50 ns | 0.66 ns | printed |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 2.00 | | open |
 | pair_decision_extracted (signoff/slice_pair.toml, extracted pair) | 1.6 ns | | 1.99 | 2.00 | | open |
