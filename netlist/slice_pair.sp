@@ -1,5 +1,7 @@
 * Slice pair
+* The latches between pairs at the top level take this copy too, so the latch reaches a deck once.
 .include slice.sp
+.include decision_latch.sp
 
 .subckt slice_pair VDD VSS HOLDP HOLDN TAPA0 TAPB0 TAPA1 TAPB1 NBP NBIAS PREF LP LN UP UN POP PON
 + CMP CMP_B DEC DEC_B IL IR WR0 WL1

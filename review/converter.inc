@@ -8,7 +8,6 @@
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 .include $ROOT/netlist/current_comparator.sp
-.include $ROOT/netlist/decision_latch.sp
 .include $ROOT/netlist/slice_pair.sp
 .include $ROOT/netlist/rom.sp
 .include $ROOT/netlist/output_register.sp

@@ -34,13 +34,24 @@ Each note is a failure met while the first cut was built, with its cause and its
 
 **Recovery from full-scale steps.** The preamp settles with 0.51 ns at slow_cold, and from a 590 mV overdrive it still lags at the next sampling edge. The codes after full-scale steps (codes_swing) and the 31 MHz sine are now within their rows, but the pair decision after a full-scale sample is not (attempts below).
 
-**Flag kick on IWG.** When a flag rises the copy switches pull charge through the copies' gate-drain capacitance, and Iw jumps by about 35%. It falls by about 40% when the flag drops and is still about 25% low at the next sampling edge (review/slice_step.sp). Copies steered to a dump instead of switched off would stop the kick, at about 0.6 mW for sixteen slices, which the power row does not allow.
+**Flag kick on IWG.** When a flag rises the copy switches pull charge through the copies' gate-drain capacitance. In the comparator testbench at slow_cold the copy current peaks 43% high when a flag rises and 34% low when it falls, and 0.8% is left at the next strobe (1.3% at fast_cold, with peaks of 87% and 43%). The wrong and missing flags of review/slice_step.sp after a 2 LSB step do not come from the kick: with the copy switches held on or off, so that nothing kicks, the testbench gives the same 2 wrong and 4 missing flags at slow_cold and fast_cold. The first conversion after the step decides on an Iw that has not settled (the copy is 19 to 25% off at DEC at slow_cold and 35 to 41% at fast_cold even without a kick), because preamp 8 is still 22 mV (slow_cold) and 58 mV (fast_cold) short of its settled 73 mV at DEC. Copies steered to a dump instead of switched off would stop the kick, at about 0.6 mW for sixteen slices, which the power row does not allow.
 
 **Close decisions.** The ROM now evaluates only after PRE_B, so a pair that was undecided for a while leaves one Gray word. A close pair still raises both rows for up to 1.2 ns at slow_cold (review/decision_latch_resolve.sp), and where both rows are high at PRE_B the OR of their words is read.
 
 ## Simulation cost
 
 The first runs of the whole converter took 26 s of CPU a conversion with `method=gear reltol=1e-4`. With `reltol=1e-3`, the KLU solver and trapezoidal integration a conversion takes about 5.5 s at typ (review/timing.sp and the codes bench), which sets the length of CI.
+
+The last whole CI run with `xmu=0.49` took 220 core-minutes. The configurations now add `trtol=20`. Each figure here is one core's user time for one `signoff sim` run of the revised slice on the schematic, with the same deck:
+
+| bench and corner | without trtol | trtol=20 |
+|---|---|---|
+| codes, typ (22 clock periods) | 124 s | 105 s |
+| ramp, typ (125 periods) | 791 s | 597 s |
+| ramp, fast_cold | 1023 s | 613 s |
+| transitions, slow_cold, one mismatch sample (64 periods) | | 285 s |
+
+A maximum step of 100 ps instead of 50 ps took as long (104 s on codes at typ), because the Newton iterations grew as the time points fell, and looser `vntol`, `abstol` or `chgtol` saved under 4%. The codes bench gives the same codes with and without `trtol=20`. The ramp at typ gives the same codes except at 4 of its 121 points, which lie exactly on an ideal transition, where the input at the pin differed by 0.12 mV between the runs and either code is right; DNL reads 0.250 against 0.251 LSB. At fast_cold the ramp read DNL 0.375 LSB against 0.25 LSB, again from points on the transitions.
 
 **Far slices flag under mismatch.** In mismatch samples at slow_cold, slices far from the input flag (7 of 16 at -300 mV in one sample), their rows rise with the right one, and the OR of the Gray codes reads code 10 for every input. A DC operating point of a far slice under four seeds keeps the comparator loads 26 to 37 mV apart, well clear of a flag, so the fault lies in the clocked comparator. The same slices stayed flagged in three conversions in a row, which points at a second stage that does not reset: while CMP is low its NMOS pair keeps a floating tail node, and only the small injection devices pull the outputs back up, which took 0.86 ns even at typ. Strong PMOS resets on both outputs, gated by CMP, are the next step, and the comparator's input-referred offset must then be measured over samples.
 
@@ -114,7 +125,15 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every dev
 **sine_error.**
 4. Revised preamp, comparator and clock generator with half-size latch copies: 15 wrong codes on the codes bench at typ.
 5. The revised slice as committed: 1 LSB at all four corners (met), aperture lag 0.50 to 0.66 ns.
+6. The same slice with a damped trapezoidal rule (`xmu=0.49`), in CI and again with `trtol=20`: sine31 at fast_cold stops with a time step too small, at 47 ns and at 66.6 ns. With 10 pF on each reference pin it stops at the same 66.6 ns, on CLK instead of VREFP, so the reference node is not the cause.
+7. Gear integration at fast_cold (`signoff sim`, options otherwise as in the configuration) runs the whole record and reads 2 LSB, aperture lag 0.555 ns. The 2 LSB errors are in the first conversions of the record (code 10 for an ideal 8 at +20.7 mV on the falling slope), and the later ones are within 1 LSB. Trapezoidal integration with the reference pins tied to ideal sources also runs through and reads 7 LSB, at conversions 2 and 6, where two rows that are not neighbours rise together (code 5 is the OR of the Gray words of 2 and 4). The fast_cold sine is therefore missed, not only unmeasured, and the early conversions at fast_cold are sensitive to the integration, which points at a close race between the flags and DEC there.
 
 **pair_decision.**
 3. Revised slice: 1.99 ns at slow_cold and slow_hot, because the wrong slice wins. Preamp 9 is still recovering from its 590 mV overdrive at the sampling edge (its output crosses zero about 0.1 ns after the edge at typ), so the upper slice's window current rises late. A lone winner's row rises 1.8 ns after the edge at slow_cold.
 4. The extracted pair: 1.99 ns at slow_cold and slow_hot.
+
+**Flag kick (review/slice_step.sp and the comparator testbench, slow_cold).**
+1. Half-size dummy switches driven by FLAG (1u/0.13u): peaks of +44% and -27.5%. The kick comes from the copies' drains swinging between VDD and the latch node and from the copies' channels changing state, not from the switches' own charge.
+2. A grounded-gate cascode between each copy and its switch (4u/0.13u): +34.5% and -20.8%, with up to 1.0% left at a strobe. With the switch open no current flows, so the copy's drain still rises to VDD.
+3. Switches of 1 um: +36.8% and -30%.
+4. A compensating capacitor from an inverted FLAG_B edge onto IWG: a 2 fF MIM capacitor gave the best figures (+19.4% and -30.1% at slow_cold, +38.7% and -27.4% at fast_cold, at most 0.8% left at a strobe, codes at slow_cold and fast_cold without error, 5.449 mW at typ), and a 1u/0.25u MOS capacitor +24.7% and -29.7%. Neither changed the wrong and missing flags of slice_step, which come from settling, and a capacitor driven from FLAG directly arrived one gate early and doubled the peak. The comparator was left as it was.
