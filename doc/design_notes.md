@@ -127,6 +127,7 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every dev
 5. The revised slice as committed: 1 LSB at all four corners (met), aperture lag 0.50 to 0.66 ns.
 6. The same slice with a damped trapezoidal rule (`xmu=0.49`), in CI and again with `trtol=20`: sine31 at fast_cold stops with a time step too small, at 47 ns and at 66.6 ns. With 10 pF on each reference pin it stops at the same 66.6 ns, on CLK instead of VREFP, so the reference node is not the cause.
 7. Gear integration at fast_cold (`signoff sim`, options otherwise as in the configuration) runs the whole record and reads 2 LSB, aperture lag 0.555 ns. The 2 LSB errors are in the first conversions of the record (code 10 for an ideal 8 at +20.7 mV on the falling slope), and the later ones are within 1 LSB. Trapezoidal integration with the reference pins tied to ideal sources also runs through and reads 7 LSB, at conversions 2 and 6, where two rows that are not neighbours rise together (code 5 is the OR of the Gray words of 2 and 4). The fast_cold sine is therefore missed, not only unmeasured, and the early conversions at fast_cold are sensitive to the integration, which points at a close race between the flags and DEC there.
+   A probe of the gear run shows the bias and reference lines steady from the first conversion and the held value right (22.6 mV held for 20.7 mV at the pin, where code 10 was read), so the slices still decide on the previous, higher level. The strobes come from inverter chains, about twice as fast at fast_cold as at slow_cold (DEC 0.65 ns against 1.25 ns after the sampling edge), while the preamp and IWG settle with rppd loads and MOS capacitance, which speed up much less.
 
 **pair_decision.**
 3. Revised slice: 1.99 ns at slow_cold and slow_hot, because the wrong slice wins. Preamp 9 is still recovering from its 590 mV overdrive at the sampling edge (its output crosses zero about 0.1 ns after the edge at typ), so the upper slice's window current rises late. A lone winner's row rises 1.8 ns after the edge at slow_cold.
