@@ -311,8 +311,8 @@ def assign_tracks(spans):
 
 def write_lvs_netlist():
     """The schematic of the cell as drawn: slice and slice_pair without the wire loads that the drawing replaces."""
-    text = ["* Slice pair as drawn", "* Written by layout/slice_pair.py from netlist/slice.sp, decision_latch.sp and slice_pair.sp, without their wire loads."]
-    for name in ("slice.sp", "decision_latch.sp", "slice_pair.sp"):
+    text = ["* Slice pair as drawn", "* Written by layout/slice_pair.py from netlist/slice.sp and netlist/slice_pair.sp, without their wire loads."]
+    for name in ("slice.sp", "slice_pair.sp"):
         for line in (NETLIST / name).read_text().splitlines():
             if line.startswith(("*", ".include", "cwire")) or not line.strip():
                 continue

@@ -62,6 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
+rusage time
 wrdata wave.txt {saves}
 .endc
 .end

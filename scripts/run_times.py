@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""CPU time of each signoff bench"""
+
+import argparse
+import collections
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = ([\d.]+(?:e[-+]?\d+)?)\s*$", re.M)
+
+
+def analysis_seconds(log_text):
+    """The transient's CPU time that `rusage time` printed, or None where the log has none."""
+    found = ANALYSIS.findall(log_text)
+    return float(found[-1]) if found else None
+
+
+def bench_times(folder):
+    """Seconds and run counts by configuration and bench, from every run.log below build/signoff."""
+    timed = collections.defaultdict(lambda: [0.0, 0])
+    untimed = collections.Counter()
+    for log in sorted(folder.glob("*/**/run.log")):
+        parts = log.relative_to(folder).parts
+        if "spec" not in parts or len(parts) < 4:
+            continue
+        index = parts.index("spec")
+        key = (parts[0], parts[index + 1])
+        seconds = analysis_seconds(log.read_text(errors="replace"))
+        if seconds is None:
+            untimed[key] += 1
+        else:
+            timed[key][0] += seconds
+            timed[key][1] += 1
+    return timed, untimed
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=str(ROOT / "build" / "signoff"))
+    args = parser.parse_args()
+    timed, untimed = bench_times(pathlib.Path(args.dir))
+    if not timed:
+        sys.exit(f"run_times: no timed run below {args.dir}")
+
+    # print one line a bench, then the total
+    print("run_times: configuration  bench  runs  analysis CPU s  s a run")
+    for (config, bench), (seconds, runs) in sorted(timed.items()):
+        print(f"run_times: {config}  {bench}  {runs}  {seconds:.0f}  {seconds / runs:.0f}")
+    for (config, bench), runs in sorted(untimed.items()):
+        print(f"run_times: {config}  {bench}  {runs} runs without a CPU time (no rusage line, or stopped early)")
+    total = sum(seconds for seconds, _ in timed.values())
+    print(f"run_times: timed runs together {total:.0f} s, {total / 60:.0f} core-minutes")
+
+
+if __name__ == "__main__":
+    main()
