@@ -23,10 +23,12 @@ def bench_times(folder):
     untimed = collections.Counter()
     for log in sorted(folder.glob("*/**/run.log")):
         parts = log.relative_to(folder).parts
-        if "spec" not in parts or len(parts) < 4:
+        if "faults" in parts[:-2]:
+            key = (parts[0], "fault " + parts[parts.index("faults") + 1])
+        elif "spec" in parts[:-2]:
+            key = (parts[0], parts[parts.index("spec") + 1])
+        else:
             continue
-        index = parts.index("spec")
-        key = (parts[0], parts[index + 1])
         seconds = analysis_seconds(log.read_text(errors="replace"))
         if seconds is None:
             untimed[key] += 1
@@ -49,7 +51,7 @@ def main():
     for (config, bench), (seconds, runs) in sorted(timed.items()):
         print(f"run_times: {config}  {bench}  {runs}  {seconds:.0f}  {seconds / runs:.0f}")
     for (config, bench), runs in sorted(untimed.items()):
-        print(f"run_times: {config}  {bench}  {runs} runs without a CPU time (no rusage line, or stopped early)")
+        print(f"run_times: {config}  {bench}  {runs} logs without an analysis time (a run that stopped, a deck without rusage, or a tool log)")
     total = sum(seconds for seconds, _ in timed.values())
     print(f"run_times: timed runs together {total:.0f} s, {total / 60:.0f} core-minutes")
 

@@ -44,3 +44,13 @@ def test_no_run_at_all_fails(tmp_path, monkeypatch):
     with pytest.raises(SystemExit) as stop:
         run_times.main()
     assert stop.value.code != 0
+
+
+def test_fault_reruns_are_kept_apart_from_their_bench(tmp_path):
+    write_run(tmp_path, "harflash", "codes", "typ", LOG.format("100"))
+    path = tmp_path / "harflash" / "faults" / "swapped_taps" / "run" / "spec" / "codes" / "typ" / "run.log"
+    path.parent.mkdir(parents=True)
+    path.write_text(LOG.format("90"))
+    timed, _ = run_times.bench_times(tmp_path)
+    assert timed[("harflash", "codes")] == [100.0, 1]
+    assert timed[("harflash", "fault swapped_taps")] == [90.0, 1]
