@@ -5,8 +5,10 @@
 .include $ROOT/netlist/rom.sp
 .include $ROOT/netlist/output_register.sp
 
-* strobe loads, edit this line to change them (it overrides a --param)
-.param ccmp=300f ccmpb=900f cdec=120f cdecb=120f cdclk=1p
+* strobe loads of sixteen comparators and fifteen latches with their strobe rails, as in review/slice_step.sp
+* One comparator draws the charge of about 6 fF on CMP and 9 fF on CMP_B, one latch about 1 fF on DEC and DEC_B.
+* Edit this line to change them, because it overrides a --param.
+.param ccmp=136f ccmpb=190f cdec=60f cdecb=55f cdclk=1p
 
 * supplies, one for each block whose power is reported
 vclkgen vddc 0 {vdd}
@@ -91,6 +93,14 @@ echo "strobe_skew_ps = $&strobe_skew_ps (CMP_B falling after CMP rising)"
 echo "evaluate_after_dec_ns = $&evaluate_after_dec_ns (PRE_B rising after the latch strobe)"
 echo "hold_margin_ns = $&hold_margin_ns (first of DEC, DEC_B and PRE_B resetting, after OCK rising)"
 echo "flag_hold_ns = $&flag_hold_ns (CMP falling after OCK rising)"
+
+* edge time of the heaviest strobe, 80% to 20% of the supply
+let high_level = 0.8 * vnow
+let low_level = 0.2 * vnow
+meas tran t_high when v(cmp_b)=$&high_level fall=1 td=$&ts
+meas tran t_low when v(cmp_b)=$&low_level fall=1 td=$&ts
+let cmp_b_fall_time_ps = (t_low - t_high) * 1e12
+echo "cmp_b_fall_time_ps = $&cmp_b_fall_time_ps (80% to 20%)"
 
 * average each supply over one period
 meas tran iclk avg i(vclkgen) from=$&ts to=$&tstop
