@@ -49,11 +49,11 @@ xncmp_b_split cmp_b_split strobe4 VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=
 xpcmp_b_split cmp_b_split strobe4 VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xncmp_b_taper cmp_b_taper cmp_b_split VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xpcmp_b_taper cmp_b_taper cmp_b_split VDD VDD sg13_lv_pmos w=12u l=0.13u as=4.08p ad=4.08p ps=24.68u pd=24.68u
-xncmp_b CMP_B cmp_b_taper VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u $ falls through 0.9 pF of comparator tails in about 70 ps at slow_cold, 6 um fingers
+xncmp_b CMP_B cmp_b_taper VSS VSS sg13_lv_nmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u $ about 0.2 pF of comparator gates and rail, falls in about 40 ps at slow_cold, 6 um fingers
 xpcmp_b CMP_B cmp_b_taper VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4 as=6.12p ad=4.08p ps=38.04u pd=25.36u
 xncmp_taper cmp_taper strobe4 VSS VSS sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xpcmp_taper cmp_taper strobe4 VDD VDD sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-xncmp CMP cmp_taper VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 0.3 pF of second tails
+xncmp CMP cmp_taper VSS VSS sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ second-stage resets and keepers with the rail, about 0.15 pF
 xpcmp CMP cmp_taper VDD VDD sg13_lv_pmos w=16u l=0.13u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
 
 * drive the latch strobes
@@ -62,11 +62,11 @@ xndec_b_split dec_b_split strobe8 VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p a
 xpdec_b_split dec_b_split strobe8 VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xndec_b_taper dec_b_taper dec_b_split VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdec_b_taper dec_b_taper dec_b_split VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xndec_b DEC_B dec_b_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen latch resets, about 120 fF
+xndec_b DEC_B dec_b_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen latch resets with the rail, about 75 fF
 xpdec_b DEC_B dec_b_taper VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 xndec_taper dec_taper strobe8 VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xpdec_taper dec_taper strobe8 VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xndec DEC dec_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen latch resets, about 120 fF
+xndec DEC dec_taper VSS VSS sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ fifteen sense restores with the rail, about 80 fF
 xpdec DEC dec_taper VDD VDD sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * drive the ROM precharge

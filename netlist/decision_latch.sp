@@ -1,6 +1,6 @@
 * Decision latch
 
-* The sense inverters trip at 0.35 to 0.41 V over the corners. That lies
+* The sense inverters trip at 0.36 to 0.42 V over the corners. That lies
 * between a losing node, whose current is sunk by the winner's fully driven
 * transistor (under 0.05 V), and an undecided node, where each side sinks its
 * own copy current at one gate-source voltage (0.5 V or more at 20 uA).

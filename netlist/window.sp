@@ -13,7 +13,7 @@ xu2 dump UP su VSS sg13_lv_nmos w=6u l=0.29u ng=2 as=1.28p ad=1.02p ps=8.36u pd=
 * self-cascoded tails
 * Both devices of each tail sit on NBIAS, so the tails need no cascode bias of their own. The wide upper device holds the unit-sized lower one near 0.1 V and takes the swing of the common source.
 xtl tl NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.7p ps=11.4u pd=11.4u $ 4 bias units
-xcl sl NBIAS tl VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ 4x the lower device, IB about 14 uA
+xcl sl NBIAS tl VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u $ 4x the lower device, IB 15 uA at typ and slow_hot, 9.4 uA at slow_cold
 xtu tu NBIAS VSS VSS sg13_lv_nmos w=8u l=1u ng=4 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 xcu su NBIAS tu VSS sg13_lv_nmos w=32u l=1u ng=8 as=6.12p ad=6.12p ps=39.06u pd=39.06u
 

@@ -77,6 +77,12 @@ echo "source_ua = $&source_ua"
 echo "preamp_current_ua = $&supply_ua"
 echo "output_cm_v = $&out_cm"
 
+* window tail current on the real bias, the IB of the comparator thresholds
+let window_ib_ua = (@n.xw8.xcl.nsg13_lv_nmos[ids] + @n.xw8.xcu.nsg13_lv_nmos[ids]) / 2 * 1e6
+let bias_unit_ua = @n.xbias.xnout1.nsg13_lv_nmos[ids] * 1e6
+echo "window_ib_ua = $&window_ib_ua"
+echo "bias_unit_ua = $&bias_unit_ua"
+
 * 1 LSB step, 63% point from the middle of the input edge
 tran 5p 6n 0 20p
 let out = v(op8) - v(on8)
