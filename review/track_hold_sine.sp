@@ -1,18 +1,20 @@
-* Track-and-hold with a 31 MHz full-scale sine
+* Track-and-hold FFT at 100 MHz
 .include $ROOT/netlist/bias.sp
 .include $ROOT/netlist/track_hold.sp
 .include $ROOT/netlist/ladder.sp
 .include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 
-* supply and 250 MHz track phases with 50 ps edges
+* supply and 250 MHz track phases with 50 ps edges, sampling edges at 3.025 ns and every 4 ns after
 vsup vdd 0 {vdd}
 vtrk trk 0 pulse(0 {vdd} 1n 50p 50p 1.95n 4n)
 vtrkb trkb 0 pulse({vdd} 0 1n 50p 50p 1.95n 4n)
 
-* 0.64 V peak-to-peak differential at 0.8 V common mode, from 50 ohm per side
-vsp srcp 0 sin(0.8 0.16 31e6)
-vsn srcn 0 sin(0.8 -0.16 31e6)
+* full-scale sine, 0.64 V peak-to-peak differential at 0.8 V common mode, from 50 ohm per side
+* The input is 25 cycles in 64 samples (97.66 MHz), so the record is coherent and every harmonic falls in its own bin.
+.param fin={25 / 64 * 250e6}
+vsp srcp 0 sin(0.8 0.16 {fin})
+vsn srcn 0 sin(0.8 -0.16 {fin})
 rsp srcp vinp 50
 rsn srcn vinn 50
 xth vdd 0 vinp vinn trk trkb holdp holdn track_hold
@@ -115,40 +117,69 @@ cwire_t15 t15 0 10f $ wire load
 .save v(srcp) v(srcn) v(holdp) v(holdn)
 
 .control
-tran 5p 108n 0 10p
+tran 5p 270n 0 10p
 linearize
 let source = v(srcp) - v(srcn)
 let held = v(holdp) - v(holdn)
-let slope = deriv(source)
-let errors = vector(25)
-let slopes = vector(25)
 
-* compare each held value 1 ns into hold with the source at its sampling edge
-let worst = 0
-let total = 0
-let k = 2
-while k < 27
-  let edge = (3.025n + 4n * (k - 1)) / 5p
-  let late = edge + 1n / 5p
-  let error = held[late] - source[edge]
-  let total = total + error
-  let errors[k - 2] = error
-  let slopes[k - 2] = slope[edge]
-  if abs(error) > worst
-    let worst = abs(error)
-  end
+* read 64 held values 0.9 ns into hold, from the fourth sampling edge on
+* 0.9 ns is the latest CMP of the corners, so each value is the one the comparators see.
+let count = 64
+let samples = vector(64)
+let inputs = vector(64)
+let k = 0
+while k < count
+  let edge = (3.025n + 4n * (k + 3)) / 5p
+  let late = edge + 0.9n / 5p
+  let samples[k] = held[late]
+  let inputs[k] = source[edge]
   let k = k + 1
 end
 
-* split the error into a fixed delay and a residual
-let delay = -mean(errors * slopes) / mean(slopes * slopes)
-let residual = vecmax(abs(errors + slopes * delay))
-echo run: 25 samples from the third sampling edge
-let held_error_max_mv = worst * 1e3
-let held_error_mean_mv = total / 25 * 1e3
-let held_error_max_lsb = worst / 40m
-let delay_ps = delay * 1e12
-let residual_max_mv = residual * 1e3
-print held_error_max_mv held_error_mean_mv held_error_max_lsb delay_ps residual_max_mv
+* DFT of the held record, bins 1 to 32
+let index = vector(64)
+let power = vector(33) * 0
+let bin = 1
+while bin < 33
+  let phase = 2 * pi * bin * index / count
+  let re = mean(samples * cos(phase)) * 2
+  let im = mean(samples * sin(phase)) * 2
+  let power[bin] = (re * re + im * im) / 2
+  let bin = bin + 1
+end
+let power[32] = power[32] / 2
+
+* signal, second and third harmonic (aliased to bins 14 and 11), everything else
+let signal = power[25]
+let hd2 = power[14]
+let hd3 = power[11]
+let rest = mean(power) * 33 - signal
+let amplitude_mv = sqrt(2 * signal) * 1e3
+let hd2_dbc = 10 * log10(hd2 / signal)
+let hd3_dbc = 10 * log10(hd3 / signal)
+let hd3_rms_mv = sqrt(hd3) * 1e3
+let hd3_rms_lsb = sqrt(hd3) / 40m
+let sndr_db = 10 * log10(signal / rest)
+let spur = vecmax(power * (index[0,32] ne 25))
+let sfdr_db = 10 * log10(signal / spur)
+
+* gain and delay of the fundamental against the source samples
+let rs = mean(inputs * cos(2 * pi * 25 * index / count)) * 2
+let is = mean(inputs * sin(2 * pi * 25 * index / count)) * 2
+let rh = mean(samples * cos(2 * pi * 25 * index / count)) * 2
+let ih = mean(samples * sin(2 * pi * 25 * index / count)) * 2
+let gain_db = 10 * log10((rh * rh + ih * ih) / (rs * rs + is * is))
+let error = samples - inputs
+let held_error_max_mv = vecmax(abs(error)) * 1e3
+echo run: 64 held values 0.9 ns into hold, input at 97.66 MHz
+echo "amplitude_mv = $&amplitude_mv"
+echo "hd2_dbc = $&hd2_dbc"
+echo "hd3_dbc = $&hd3_dbc"
+echo "hd3_rms_mv = $&hd3_rms_mv"
+echo "hd3_rms_lsb = $&hd3_rms_lsb"
+echo "sfdr_db = $&sfdr_db"
+echo "sndr_db = $&sndr_db"
+echo "gain_db = $&gain_db"
+echo "held_error_max_mv = $&held_error_max_mv"
 .endc
 .end

@@ -20,6 +20,7 @@ RUNS = [
     ("DR4", "review/current_comparator_step.sp", ["slow_cold"], [()]),
     ("DR4", "review/slice_pair_ramp.sp", ["slow_cold"], [()]),
     ("DR5", "review/slice_step.sp", ["slow_cold", "fast_cold"], [()]),
+    ("DR6", "review/track_hold_sine.sp", ["slow_cold", "slow_hot", "fast_cold"], [()]),
     ("DR7", "review/track_hold_dc.sp", ["slow_cold"], [()]),
     ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"], [(f"delta={delta}",) for delta in (5, 2, 0.5, 0, -0.5, -2, -5)]),
     ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"], [()]),
