@@ -1,123 +1,158 @@
 * Latch, ROM and register chain about transition 8
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/netlist/bias.sp
+.include $ROOT/netlist/reference.sp
+.include $ROOT/netlist/clock_gen.sp
+.include $ROOT/netlist/window.sp
+.include $ROOT/netlist/current_comparator.sp
 .include $ROOT/netlist/decision_latch.sp
 .include $ROOT/netlist/rom.sp
 .include $ROOT/netlist/output_register.sp
+.param delta=0
 
-* slices 6 to 9 about transition 8, with latches 6|7, 7|8 and 8|9, ROM and register
-.subckt chain vdd flag_in dec_in ock_in rst_b wr7 wl8 g3 g2 g1 g0 v d3 d2 d1 d0 i7=90u i8=90u
-xflag flag_b flag_in vdd 0 sg13g2_inv_4
-xdecb dec_b dec_in vdd 0 sg13g2_inv_4
-xdec dec dec_b vdd 0 sg13g2_inv_4
-xpre pre_b dec vdd 0 sg13g2_buf_2
-xock ock ock_in vdd 0 sg13g2_inv_2
-cwire_dec dec 0 40f $ wire load, DEC along fifteen latches
-cwire_decb dec_b 0 40f $ wire load, DEC_B along fifteen latches
+* supply, bias and reference line, the reference diode current read by an ammeter
+vdd vdd 0 {vdd}
+xbias vdd 0 nbias pbias bias
+vref_sense vdd vdd_ref 0
+xreference vdd_ref 0 nbias pref reference
+cwire_nbias nbias 0 40f $ wire load, bias rail across 16 slices
+cwire_pref pref 0 40f $ wire load, reference line across 16 slices
 
-* gated 4 x Iw copies, each diode fed by an ideal current source
-ib7 gate7 0 {i7/4}
-xd7 gate7 gate7 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcl7 copyl7 gate7 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsl7 il7 flag_b copyl7 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcr7 copyr7 gate7 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsr7 ir7 flag_b copyr7 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-ib8 gate8 0 {i8/4}
-xd8 gate8 gate8 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcl8 copyl8 gate8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsl8 il8 flag_b copyl8 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcr8 copyr8 gate8 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsr8 ir8 flag_b copyr8 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-* slices 6 and 9 are outside the flag zone, their switches stay off
-ib6 gate6 0 15u
-xd6 gate6 gate6 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcr6 copyr6 gate6 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsr6 ir6 vdd copyr6 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-ib9 gate9 0 15u
-xd9 gate9 gate9 vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xcl9 copyl9 gate9 vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=1.36p ad=2.72p ps=10.72u pd=10.72u
-xsl9 il9 vdd copyl9 vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwire_ir6 ir6 0 8f $ wire load, copy to latch
-cwire_il7 il7 0 8f $ wire load, copy to latch
-cwire_ir7 ir7 0 8f $ wire load, copy to latch
-cwire_il8 il8 0 8f $ wire load, copy to latch
-cwire_ir8 ir8 0 8f $ wire load, copy to latch
-cwire_il9 il9 0 8f $ wire load, copy to latch
+* 250 MHz clock through a kit buffer, sampling edges at 0.5 and 4.5 ns
+vclk clk_source 0 pulse({vdd} 0 0.475n 50p 50p 1.95n 4n)
+rclk clk_source clk_drive 50
+xclock_buffer clk clk_drive vdd 0 sg13g2_buf_8
+xclock vdd 0 clk trk trk_b cmp cmp_b dec dec_b pre_b ock dclk clock_gen
 
-xl67 vdd 0 dec dec_b ir6 il7 wr6 wl7 decision_latch
-xl78 vdd 0 dec dec_b ir7 il8 wr7 wl8 decision_latch
-xl89 vdd 0 dec dec_b ir8 il9 wr8 wl9 decision_latch
-cwire_wr6 wr6 0 10f $ wire load, latch to ROM
-cwire_wl7 wl7 0 10f $ wire load, latch to ROM
-cwire_wr7 wr7 0 10f $ wire load, latch to ROM
-cwire_wl8 wl8 0 10f $ wire load, latch to ROM
-cwire_wr8 wr8 0 10f $ wire load, latch to ROM
-cwire_wl9 wl9 0 10f $ wire load, latch to ROM
+* strobe loads of the twelve comparators and twelve latches left out, with the strobe rails
+ctrk trk 0 40f
+ctrk_b trk_b 0 40f
+cload_cmp cmp 0 112f
+cload_cmp_b cmp_b 0 148f
+cload_dec dec 0 52f
+cload_dec_b dec_b 0 52f
+cload_dclk dclk 0 1p
 
-xrom vdd 0 pre_b vdd 0 0 0 0 0 0 0 0 0 0 0 0 wr6 wl7 wr7 wl8 wr8 wl9 0 0 0 0 0 0 0 0 0 0 0 0 vdd g3 g2 g1 g0 v rom
-xreg vdd 0 ock rst_b g3 g2 g1 g0 v d3 d2 d1 d0 output_register
+* slices 6 to 9, each window with both pairs off and its current set by a sink on IWG
+* Iw follows Iref, so the flags sit at the same distance from the threshold at every corner.
+* Slices 7 and 8 carry about 1.45 IB as at a transition, I8 - I7 = delta (% of that, given with --param delta=..), and slices 6 and 9 carry 1.0 IB.
+vdelta delta_pct 0 {delta}
+xwindow6 vdd 0 0 vdd vdd 0 nbias iwg6 window
+xwindow7 vdd 0 0 vdd vdd 0 nbias iwg7 window
+xwindow8 vdd 0 0 vdd vdd 0 nbias iwg8 window
+xwindow9 vdd 0 0 vdd vdd 0 nbias iwg9 window
+fsink6 iwg6 0 vref_sense 0.8
+fsink7 iwg7 0 vref_sense {1.16 * (1 - delta / 200)}
+fsink8 iwg8 0 vref_sense {1.16 * (1 + delta / 200)}
+fsink9 iwg9 0 vref_sense 0.8
+xcompare6 vdd 0 iwg6 pref cmp cmp_b flag6 flag_b6 il6 ir6 current_comparator
+xcompare7 vdd 0 iwg7 pref cmp cmp_b flag7 flag_b7 il7 ir7 current_comparator
+xcompare8 vdd 0 iwg8 pref cmp cmp_b flag8 flag_b8 il8 ir8 current_comparator
+xcompare9 vdd 0 iwg9 pref cmp cmp_b flag9 flag_b9 il9 ir9 current_comparator
+
+* slice and pair wire loads
+cwire_iwg6 iwg6 0 5f $ wire load, diode to comparator and copies
+cwire_iwg7 iwg7 0 5f $ wire load, diode to comparator and copies
+cwire_iwg8 iwg8 0 5f $ wire load, diode to comparator and copies
+cwire_iwg9 iwg9 0 5f $ wire load, diode to comparator and copies
+cwire_flag6 flag_b6 0 5f $ wire load, to both switches
+cwire_flag7 flag_b7 0 5f $ wire load, to both switches
+cwire_flag8 flag_b8 0 5f $ wire load, to both switches
+cwire_flag9 flag_b9 0 5f $ wire load, to both switches
+cwire_ir6 ir6 0 4f $ wire load, gated current into the latch
+cwire_il7 il7 0 4f $ wire load, gated current into the latch
+cwire_ir7 ir7 0 4f $ wire load, gated current into the latch
+cwire_il8 il8 0 4f $ wire load, gated current into the latch
+cwire_ir8 ir8 0 4f $ wire load, gated current into the latch
+cwire_il9 il9 0 4f $ wire load, gated current into the latch
+
+* outer copies into latches held at their working level
+vil6 il6 0 0.5
+vir9 ir9 0 0.5
+
+* latches 6|7, 7|8 and 8|9
+xlatch6 vdd 0 dec dec_b ir6 il7 wr6 wl7 decision_latch
+xlatch7 vdd 0 dec dec_b ir7 il8 wr7 wl8 decision_latch
+xlatch8 vdd 0 dec dec_b ir8 il9 wr8 wl9 decision_latch
+
+* ROM with the other rows idle, and the register
+xrom vdd 0 pre_b vdd 0 0 0 0 0 0 0 0 0 0 0 0 wr6 wl7 wr7 wl8 wr8 wl9 0 0 0 0 0 0 0 0 0 0 0 0 vdd g3 g2 g1 g0 valid rom
+vrst rst_in 0 pwl(0 {vdd} 3.0n {vdd} 3.05n 0)
+xrst rst_b rst_in vdd 0 sg13g2_inv_2
+xreg vdd 0 ock rst_b g3 g2 g1 g0 valid d3 d2 d1 d0 output_register
 cload_d3 d3 0 15f
 cload_d2 d2 0 15f
 cload_d1 d1 0 15f
 cload_d0 d0 0 15f
-.ends chain
 
-vdd vdd 0 {vdd}
-
-* phases of the slow plan, flags 0.85 to 2.85 ns, DEC 1.05 to 2.9 ns, OCK at 2.45 ns
-vflag flag_in 0 pulse(0 {vdd} 0.80n 50p 50p 2.0n 4.0n)
-vdec dec_in 0 pulse(0 {vdd} 0.98n 50p 50p 1.85n 4.0n)
-vock ock_in 0 pulse({vdd} 0 2.38n 50p 50p 1.95n 4.0n)
-vrst rst_in 0 pwl(0 {vdd} 3.0n {vdd} 3.05n 0)
-xrst rst_b rst_in vdd 0 sg13g2_inv_2
-
-* a reset cycle, then one conversion with I8 - I7 = delta (uA, given with --param delta=..)
-vdelta delta_ua 0 {delta}
-xchain0 vdd flag_in dec_in ock_in rst_b wr7_0 wl8_0 g3_0 g2_0 g1_0 g0_0 v_0 d3_0 d2_0 d1_0 d0_0 chain i7=90u i8={90u + delta * 1u}
-
-.save v(vdd) v(delta_ua) v(xchain0.dec) v(xchain0.ock) v(wr7_0) v(wl8_0) v(g3_0) v(g2_0) v(g1_0) v(g0_0) v(v_0) v(d3_0) v(d2_0) v(d1_0) v(d0_0)
-.tran 5p 8.0n 0 20p
+.save v(vdd) v(delta_pct) v(clk) v(cmp) v(dec) v(pre_b) v(ock) v(flag6) v(flag7) v(flag8) v(flag9) v(wr7) v(wl8)
+.save v(g3) v(g2) v(g1) v(g0) v(valid) v(d3) v(d2) v(d1) v(d0) i(vref_sense)
+.save @n.xwindow7.xd.nsg13_lv_pmos[ids] @n.xwindow8.xd.nsg13_lv_pmos[ids]
 
 .control
-run
+option method=gear reltol=1e-4
+tran 5p 9n 0 10p
 let half = v(vdd)[0] / 2
-let d = v(delta_ua)[0]
-let errors = 0
-let sevens = 0
-let eights = 0
-let right = 0
-meas tran mwr7_0 find v(wr7_0) at=6.400e-9
-meas tran mwl8_0 find v(wl8_0) at=6.400e-9
-meas tran mg3_0 find v(g3_0) at=6.400e-9
-meas tran mg2_0 find v(g2_0) at=6.400e-9
-meas tran mg1_0 find v(g1_0) at=6.400e-9
-meas tran mg0_0 find v(g0_0) at=6.400e-9
-meas tran mv_0 find v(v_0) at=6.400e-9
-meas tran ewr7_0 find v(wr7_0) at=5.600e-9
-meas tran ewl8_0 find v(wl8_0) at=5.600e-9
-meas tran md3_0 find v(d3_0) at=7.500e-9
-meas tran md2_0 find v(d2_0) at=7.500e-9
-meas tran md1_0 find v(d1_0) at=7.500e-9
-meas tran md0_0 find v(d0_0) at=7.500e-9
-let code = 8 * (md3_0 gt half) + 4 * (md2_0 gt half) + 2 * (md1_0 gt half) + (md0_0 gt half)
-let gray = 8 * (mg3_0 gt half) + 4 * (mg2_0 gt half) + 2 * (mg1_0 gt half) + (mg0_0 gt half)
-let early = 10 * (ewr7_0 gt half) + (ewl8_0 gt half)
-let rows = 10 * (mwr7_0 gt half) + (mwl8_0 gt half)
-let valid = mv_0 gt half
-let errors = errors + (code ne 7) * (code ne 8)
-let sevens = sevens + (code eq 7)
-let eights = eights + (code eq 8)
+let d = v(delta_pct)[0]
+
+* strobes of the second conversion
+meas tran t_edge when v(clk)=$&half fall=1 td=4n
+meas tran t_cmp when v(cmp)=$&half rise=1 td=4n
+meas tran t_dec when v(dec)=$&half rise=1 td=4n
+meas tran t_pre when v(pre_b)=$&half rise=1 td=4n
+meas tran t_ock when v(ock)=$&half rise=1 td=4n
+let t_read = t_ock - 10p
+
+* flags, window currents and IB at DEC
+meas tran m_flag6 max v(flag6) from=$&t_cmp to=$&t_ock
+meas tran m_flag7 max v(flag7) from=$&t_cmp to=$&t_ock
+meas tran m_flag8 max v(flag8) from=$&t_cmp to=$&t_ock
+meas tran m_flag9 max v(flag9) from=$&t_cmp to=$&t_ock
+let flag_errors = (m_flag6 gt half) + (m_flag7 le half) + (m_flag8 le half) + (m_flag9 gt half)
+let iref = i(vref_sense)
+meas tran m_iref find iref at=$&t_dec
+let ib_ua = m_iref / 1.25 * 1e6
+let window7 = abs(@n.xwindow7.xd.nsg13_lv_pmos[ids])
+let window8 = abs(@n.xwindow8.xd.nsg13_lv_pmos[ids])
+meas tran m_iw7 find window7 at=$&t_dec
+meas tran m_iw8 find window8 at=$&t_dec
+let iw_difference_ua = (m_iw8 - m_iw7) * 1e6
+
+* rows of latch 7|8 at PRE_B and at OCK, the ROM word at OCK, the code after OCK
+meas tran ewr7 find v(wr7) at=$&t_pre
+meas tran ewl8 find v(wl8) at=$&t_pre
+meas tran mwr7 find v(wr7) at=$&t_read
+meas tran mwl8 find v(wl8) at=$&t_read
+meas tran mg3 find v(g3) at=$&t_read
+meas tran mg2 find v(g2) at=$&t_read
+meas tran mg1 find v(g1) at=$&t_read
+meas tran mg0 find v(g0) at=$&t_read
+meas tran mv find v(valid) at=$&t_read
+meas tran md3 find v(d3) at=8.4n
+meas tran md2 find v(d2) at=8.4n
+meas tran md1 find v(d1) at=8.4n
+meas tran md0 find v(d0) at=8.4n
+let code = 8 * (md3 gt half) + 4 * (md2 gt half) + 2 * (md1 gt half) + (md0 gt half)
+let gray = 8 * (mg3 gt half) + 4 * (mg2 gt half) + 2 * (mg1 gt half) + (mg0 gt half)
+let early = 10 * (ewr7 gt half) + (ewl8 gt half)
+let rows = 10 * (mwr7 gt half) + (mwl8 gt half)
+let valid_word = mv gt half
+let errors = (code ne 7) * (code ne 8)
 let right = (d gt 0) * (code eq 8) + (d lt 0) * (code eq 7) + (d eq 0) * ((code eq 7) + (code eq 8))
-echo "I8 - I7 = $&d uA: latch 7|8 WA WB at 1.6 ns $&early, at 2.4 ns $&rows, Gray word $&gray, valid $&valid, code $&code"
-meas tran tdec when v(xchain0.dec)=$&half rise=1 from=4.0e-9
-meas tran tvalid when v(v_0)=$&half rise=1 from=4.0e-9
-meas tran tock when v(xchain0.ock)=$&half rise=1 from=4.0e-9
-let valid_ps = (tvalid - tdec) * 1e12
-let ock_ps = (tock - tdec) * 1e12
+echo "I8 - I7 = $&d % (IB $&ib_ua uA, window currents $&iw_difference_ua uA apart at DEC): latch 7|8 WA WB at PRE_B $&early, at OCK $&rows, Gray word $&gray, valid $&valid_word, code $&code"
+
+* times after DEC
+meas tran t_valid when v(valid)=$&half rise=1 td=$&t_dec
+let valid_ps = (t_valid - t_dec) * 1e12
+let ock_ps = (t_ock - t_dec) * 1e12
+let dec_ns = (t_dec - t_edge) * 1e9
+echo "chain_dec_after_edge_ns = $&dec_ns"
 echo "chain_valid_after_dec_ps = $&valid_ps"
 echo "chain_ock_after_dec_ps = $&ock_ps"
 echo "chain_code = $&code"
 echo "chain_rom_word = $&gray"
 echo "chain_larger_current_wins = $&right"
+echo "chain_flag_errors = $&flag_errors (slices 7 and 8 flag, 6 and 9 do not)"
 echo "chain_errors = $&errors (code other than 7 or 8)"
 .endc
 .end
