@@ -195,14 +195,25 @@ def flag_deck():
     text, count = fast_ramps()
     deck = pair_deck("harflash flags on a fast ramp through a transition", np.zeros(count), "* hand run: scripts/run_deck.py\n.include $ROOT/review/converter.inc\n")
     deck = deck[:deck.index("* input through")] + "* input ramps through 50 ohm per side into the track-and-hold\n" + text + deck[deck.index("\nrinp"):]
-    measures = []
+    saves = "v(clk) v(holdp) v(holdn) " + " ".join(f"v(xrom.row{row})" for row in range(6, 12))
+    deck = deck.replace("v(clk) v(xrom.row7) v(xrom.row8) v(xrom.row9) v(xrom.row10) v(vinp) v(vinn)", saves)
+
+    # read each conversion's held value near CMP and the lowest and highest row it raises
+    # Rows are read from 1 ns after the edge, because the rows of the conversion before stay up until about then at slow_hot.
+    measures = ["let half = v(clk)[0] / 2", "let held = v(holdp) - v(holdn)", "let empty_rows = 0"]
     for n in range(count):
         edge = stimulus.edge(stimulus.WARMUP + n) * 1e9
-        measures += [f".meas tran row8_{n} max v(xrom.row8) from={edge:.3f}n to={edge + 2:.3f}n",
-                     f".meas tran row9_{n} max v(xrom.row9) from={edge:.3f}n to={edge + 2:.3f}n",
-                     f".meas tran empty_{n} param='(row8_{n} < vdd / 2) * (row9_{n} < vdd / 2)'"]
-    measures.append(".meas tran empty_rows param='" + " + ".join(f"empty_{n}" for n in range(count)) + "'")
-    return deck.replace("\n.save", "\n" + "\n".join(measures) + "\n.save")
+        measures.append(f"meas tran held_{n} find held at={edge + 0.9:.3f}n")
+        measures += [f"meas tran row{row}_{n} max v(xrom.row{row}) from={edge + 1:.3f}n to={edge + 3:.3f}n" for row in range(6, 12)]
+        measures += [f"let lowest_row_{n} = -1", f"let highest_row_{n} = -1"]
+        for row in range(11, 5, -1):
+            measures += [f"if row{row}_{n} > half", f"  let lowest_row_{n} = {row}", "end"]
+        for row in range(6, 12):
+            measures += [f"if row{row}_{n} > half", f"  let highest_row_{n} = {row}", "end"]
+        measures += [f"let held_mv_{n} = held_{n} * 1e3", f"let empty_rows = empty_rows + (lowest_row_{n} < 0)",
+                     f'echo "held_mv_{n} = $&held_mv_{n}"', f'echo "lowest_row_{n} = $&lowest_row_{n}"', f'echo "highest_row_{n} = $&highest_row_{n}"']
+    measures.append('echo "empty_rows = $&empty_rows"')
+    return deck.replace("\nrun\n", "\nrun\n" + "\n".join(measures) + "\n")
 
 
 SHARE_GROUPS = {"xbias": "bias", "xreference": "bias", "xclock": "clock", "xhold": "hold", "xladder": "ladder", "xpair": "slices",
