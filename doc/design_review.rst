@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of harflash was reviewed before design work by reviewers who had only the specification and the plan, and a second review of the plan followed. Each fault below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix in the plan and the test that covers it, with what that test gave on the first cut. The block testbenches run with ``make review`` (``scripts/review.py``), outside CI, and write ``build/review/results.txt``. Every result is from the schematic.
+The plan of harflash was reviewed before design work by reviewers who had only the specification and the plan, and a second review of the plan followed. Each fault below was shown with a failing case worked by hand. The table keeps the case, its severity, the fix in the plan and the test that covers it, with what that test gave on the first cut. The block testbenches run with ``make review`` (``scripts/review.py``), outside CI, and write ``build/review/results.txt``. ``scripts/review.py --only DR4`` runs the testbenches of one case, and ``scripts/review.py --crossings`` runs the crossings below. Every result is from the schematic.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - A bare summing node in the current comparator needed 0.5 to 1.4 ns to move, so on a fast input no neighbour flagged.
      - blocks sndr
      - Matched loads with a time constant near 0.1 ns ahead of a dynamic latch.
-     - ``review/current_comparator_step.sp`` and ``review/slice_pair_ramp.sp`` (input through a transition at 4.7 LSB/ns, slow_cold). The comparator alone decides in 0.17 to 0.28 ns at slow_cold. On the fast ramp through transition 9, 2 of 5 conversions raised no row at slow_cold, so the case still fails on the first cut (the bench also prints a second, failing evaluation of each empty flag after the figures, which makes ``make review`` list it as failed). Open in signoff/pending.. The 40 conversions at 100 MHz are due with the model.
+     - ``review/current_comparator_step.sp`` and ``review/slice_pair_ramp.sp`` (three slice pairs on the track-and-hold, the input through transition 9 at 4.7 LSB/ns, five conversions). The comparator alone decides 0.1 IB in 0.56 ns at slow_cold. On the first cut 2 of 5 conversions raised no row at slow_cold. On the revised slice no conversion is empty at typ, slow_cold, slow_hot or fast_cold, but the case still fails, because every corner reads low. At slow_cold the held values 63.6, 55.1, 46.5, 37.6 and 28.8 mV (codes 9, 9, 9, 8 and 8) raise rows 6, 8, 8, 7 with 8, and 7. At typ and fast_cold every conversion reads one to three codes low, at slow_hot the three conversions of code 9 read 8, and row 9 rises at no corner. Probes at slow_cold show the cause: at CMP the preamps (0.52 ns) and the window mirrors (0.33 to 0.42 ns) still carry the input of the last track phase, so slices 6 and 7, which the ramp has just left, still flag and slice 9 has not yet flagged. Missed (pending rows review_dr4, preamp_speed and comparator_speed).
    * - DR5
      - NMOS 1:4 mirrors sized for matching had a 1.65 ns time constant, so the latch currents lagged the held input.
      - blocks sine_error
@@ -44,7 +44,7 @@ First review
      - Fifteen preamps load the hold node with a nonlinear 0.38 to 0.62 pF, giving a third harmonic near 0.11 LSB rms at 100 MHz.
      - degrades margin
      - Hold node near 0.9 pF with a third of it cap_cmim, SNDR budgeted at the worst sample.
-     - ``review/track_hold_sine.sp`` (the track-and-hold with its 15 preamps and the ladder). Run on the first revision only: a 3.1 mV third harmonic at slow_cold. Not run on the committed slice (pending row review_dr6).
+     - ``review/track_hold_sine.sp``, the track-and-hold with its 15 preamps, their windows and the ladder, a full-scale sine at 97.66 MHz (25 cycles in 64 samples) and each held value read 0.9 ns into hold. The first revision gave a 3.1 mV third harmonic at slow_cold. The revised slice gives a third harmonic of 2.89 mV rms (0.072 LSB, -37.5 dBc) at slow_cold, 2.41 mV (-39.3 dBc) at typ, 1.77 mV (-42.0 dBc) at slow_hot and 2.64 mV (-38.5 dBc) at fast_cold, and the second harmonic stays below -94 dBc. The held record reads 37.4 to 40.9 dB SNDR, which takes about 0.3 dB from the 25.89 dB of an ideal quantizer. Met.
    * - DR7
      - Unboosted switches at slow_cold needed a 90 um PMOS whose pedestal moved transitions 1 and 15 by 0.25 LSB.
      - blocks transition_yield
@@ -54,7 +54,7 @@ First review
      - An undecided latch left both rows low, so the columns read the empty word, and SNDR fell to about 20 dB.
      - blocks sndr
      - Low-threshold row drivers raise both rows of an undecided pair, a valid column marks a valid row, and the register keeps its code on an empty row.
-     - ``review/backend_chain.sp``, latches, ROM and register with I8 - I7 from +5 to -5 uA about transition 7|8 at slow_cold and fast_cold. Met: with I8 - I7 of +5, +2, +0.5, 0, -0.5, -2 and -5 uA the register read only codes 8 and 7 at slow_cold and fast_cold (an exact tie read 8 at slow_cold and 7 at fast_cold).
+     - ``review/backend_chain.sp``, slices 6 to 9 about transition 8 with their windows, comparators, latches, the ROM and the register, all on the clock generator's strobes. The window currents follow Iref, slices 7 and 8 carry about 1.45 IB and I8 - I7 runs from +5% to -5% of that. At slow_cold the register reads 8 for I8 > I7 and 7 for I7 > I8 down to 2% (0.28 uA), while -0.5% and an exact tie read 8. At fast_cold it reads 8 in every case from +5% to -5%, because PRE_B follows DEC by only 0.27 ns there and both rows of the pair are still high when the ROM evaluates, so the OR of words 7 and 8 is read. Missed at fast_cold for I7 > I8 up to 5% of Iw, about 1.5 mV of input (pending row review_dr8).
    * - DR9
      - A short window tail moved IB by 30 to 90% with its drain, so far slices flagged.
      - degrades margin, blocks function with short tails
@@ -128,3 +128,109 @@ Review of the revision
      - blocks CI
      - Ramp of 8 points a LSB over the transitions only, a short transitions bench for the yield rows, codes at one conversion a level, and the CPU time printed by CI.
      - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check``. The CPU time per conversion with extracted pairs is not measured yet, because the converter does not yet run the extracted pairs.
+
+Crossings of the ranges
+-----------------------
+
+The locked corners pair the slow process with 1.08 V and wcs passives and the fast process with 1.32 V and bcs passives. ``make crossings`` (``scripts/review.py --crossings``) runs each block's shortest testbench at the three crossings they leave out, and writes ``build/review/crossings.txt``. The crossings are defined in ``scripts/run_deck.py`` as follows, and every library section they name (mos_ff, mos_ss, res_bcs, res_wcs, cap_bcs and cap_wcs) exists in the kit's cornerMOSlv.lib, cornerRES.lib and cornerCAP.lib.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process
+     - supply
+     - temperature
+     - resistors and capacitors
+   * - fast_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - typ
+   * - slow_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - fast_cold_wcs
+     - ff
+     - 1.32 V
+     - -40 C
+     - wcs
+
+The table gives each testbench's figures against the block's budget, from the schematic. Times are after the sampling edge at the CLK pin unless another reference is named. IB is the window tail current that the testbench measures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 22 17 17 16
+
+   * - block
+     - testbench
+     - budget
+     - fast_hot_low
+     - slow_cold_bcs
+     - fast_cold_wcs
+   * - bias
+     - ``review/bias_step.sp``
+     - no overshoot on a 5% supply step, settled well inside the 1000 ns of bias_startup
+     - unit current 5.78 uA, moves 1.9%, settles to 1% in 523 ns, no overshoot. Met.
+     - 4.22 uA, 2.6%, 476 ns, overshoot 0.0003%. Met.
+     - 3.69 uA, 2.8%, 323 ns, no overshoot. Met.
+   * - clock phases
+     - ``review/clock_gen_timing.sp`` with the strobe loads of sixteen comparators and fifteen latches
+     - CMP by 0.9 ns, DEC by 1.2 ns
+     - CMP 0.68 ns, DEC 1.04 ns (DEC_B 1.07 ns), PRE_B 1.48 ns, OCK 2.84 ns. Met.
+     - CMP 0.85 ns, DEC 1.24 ns (DEC_B 1.30 ns), PRE_B 1.72 ns, OCK 2.97 ns, as at slow_cold. DEC missed by 0.04 ns (DEC_B by 0.10 ns).
+     - CMP 0.43 ns, DEC 0.65 ns (DEC_B 0.67 ns), PRE_B 0.91 ns, OCK 2.52 ns. Met.
+   * - track-and-hold
+     - ``review/track_hold_dc.sp``, 0.60 to 1.00 V per side
+     - differential pedestal under 1 mV, NMOS gate under 1.5 V
+     - track time constant 0.16 to 0.22 ns (720 to 1030 MHz), pedestal at most 0.84 mV, NMOS gate peak 1.26 V. Met.
+     - 0.21 to 0.35 ns (460 to 760 MHz, against 510 to 760 MHz at slow_cold), pedestal at most 0.34 mV, gate peak 1.29 V. Met.
+     - 0.10 to 0.18 ns, pedestal 1.64 mV at 0.60 and 1.00 V per side (0.87 mV at 0.70 and 0.90 V), NMOS gate 1.48 V in track with a peak of 1.53 V after each kick. Missed.
+   * - ladder
+     - ``review/ladder_taps.sp``
+     - taps within 0.5 mV at the strobe, which comes 2 ns of track and the time to CMP after a held step
+     - static tap error under 1 uV; after a 340 mV held step the worst tap is back within 0.5 mV in 2.29 ns (peak 11.9 mV). Met.
+     - 1.58 ns (peak 14.9 mV). Met.
+     - 1.88 ns (peak 17.8 mV). Met.
+   * - preamp
+     - ``review/preamp_step.sp``
+     - time constant 0.3 ns, gain 3 to 4
+     - 0.31 ns, gain 2.46, output common mode 0.62 V. Gain missed.
+     - 0.44 ns, gain 3.59. Time constant missed, as at every locked corner (0.41 to 0.52 ns).
+     - 0.52 ns, gain 4.27. Both missed.
+   * - window
+     - ``review/window_sweep.sp``, slices 1, 8 and 14
+     - Iw at most 1.10 IB one LSB or more outside the window and at least 1.40 IB inside it, 0.15 IB either side of Iref
+     - slice 8 at most 1.10 IB outside and 1.43 IB inside, slices 1 and 14 at most 1.16 IB outside and 1.30 IB inside. Missed at the end slices.
+     - at most 1.01 IB outside, at least 1.67 IB inside. Met.
+     - at most 1.01 IB outside, at least 1.72 IB inside. Met.
+   * - comparator
+     - ``review/current_comparator_step.sp``
+     - offset 0.05 IB, no wrong flag, 0.1 IB decided in 0.25 ns, IWG time constant 0.12 ns
+     - no wrong flag, threshold 1.31 IB (offset 0.058 IB), 0.1 IB in 0.38 ns, IWG 0.38 ns rising and 0.62 ns falling. Missed.
+     - no wrong flag, 1.31 IB (0.061 IB), 0.56 ns, IWG 0.33 and 0.42 ns. Missed, as at slow_cold.
+     - no wrong flag, 1.30 IB (0.052 IB), 0.24 ns, IWG 0.35 and 0.43 ns. Offset and IWG missed.
+   * - decision latch
+     - ``review/decision_latch_resolve.sp``
+     - never both rows low after a rise, a 2.5 mV pair decided within the 1.6 ns of pair_decision
+     - lowest higher row 0.94 V, 2.5 mV decided 0.31 ns after DEC (1.34 ns), sense trip 0.32 V. Met.
+     - 0.87 V, 0.48 ns after DEC (1.72 ns), flags 20 to 56 ps after DEC. Decision time missed, as at slow_cold.
+     - 1.27 V, 0.22 ns after DEC (0.87 ns). Met.
+   * - latches, ROM and register
+     - ``review/backend_chain.sp``, a tie at transition 8
+     - code 7 or 8, flags on slices 7 and 8 only
+     - code 8, word valid 0.56 ns after DEC. Met.
+     - code 8, 0.79 ns after DEC. Met.
+     - code 8, 0.35 ns after DEC. Met.
+
+The misses have these causes.
+
+The preamp at fast_hot_low runs its input pairs in triode. The fast process and 85 C lower the threshold, so the common source of a pair at 0.8 V sits at 0.48 V, and the 81 uA tail pulls the outputs down to 0.62 V. The input devices then have 0.14 V across them against a saturation voltage of 0.15 V, and the gain falls to 2.46. At the end slices a pair with both gates near 0.94 V has 0.08 V across it, so preamps 1, 2, 14 and 15 lose most of their gain, and the windows of slices 1 and 14 reach only 1.30 IB inside (against a comparator threshold of 1.31 IB) and keep 1.16 IB one LSB outside. Codes 1 and 14 can then go missing at ff, 1.08 V and 85 C. A seventh source finger on each preamp output would carry one more unit of the tail current past the load and raise the output common mode by about 0.05 V. It must be checked against the window devices' headroom at slow_cold and against the gain at slow_hot, which were the reasons for six fingers.
+
+The preamp's time constant and the comparator's speed, offset and IWG settling miss at the crossings by the same margins as at the locked corners (pending rows preamp_speed and comparator_speed). At fast_cold_wcs the wcs loads raise the preamp's gain to 4.27 and its time constant to 0.52 ns.
+
+The track-and-hold at fast_cold_wcs boosts its NMOS gate to 1.48 V in track, with a peak of 1.53 V after each kick, because wcs capacitors enlarge the boost capacitors against the gate line. The peak already reaches 1.51 V at fast_cold. The differential pedestal grows with the input (1.54 mV at fast_cold and 1.64 mV at fast_cold_wcs, both at 0.60 and 1.00 V per side), so it acts as a gain error of about 0.4%. Boost capacitors of 2.0 um instead of 2.3 um would lower the kick by about a quarter and bring the peak near 1.48 V. The bandwidth at slow_cold_bcs (460 MHz at 0.60 V per side) must then be checked again.
+
+The strobes at slow_cold_bcs time as at slow_cold, because the clock generator has no passive devices. DEC_B falls 1.30 ns after the edge, and at slow_cold_bcs the flags reach the latch 20 to 56 ps after DEC, not before it, so a close pair can still integrate the order of its flags. A later DEC would cost pair_decision, so the fix lies in a faster comparator.
