@@ -59,7 +59,7 @@ First review
      - A short window tail moved IB by 30 to 90% with its drain, so far slices flagged.
      - degrades margin, blocks function with short tails
      - Tail length for under 10% (cascoded tails in the first cut), Iw at least 15% of IB from Iref outside the flag zone.
-     - ``review/window_sweep.sp`` at slow_hot and fast_cold. Met at slow_hot and fast_cold: Iw at most 1.00 IB more than 1 LSB outside the window and at least 1.48 IB inside it, tail current within 1% over the sweep.
+     - ``review/window_sweep.sp`` at slow_hot and fast_cold. First cut, met at slow_hot and fast_cold: Iw at most 1.00 IB more than 1 LSB outside the window and at least 1.48 IB inside it, tail current within 1% over the sweep. Revised slice at slow_hot: the end slices read at most 1.09 IB one LSB outside and at least 1.44 IB inside (budget 1.10 and 1.40 IB), and the self-cascoded tails move IB by 1.7 to 3.3% over the sweep.
    * - DR10
      - The CPU plan of 2 to 3 s a conversion was short, and a fine step would take CI past 120 minutes.
      - blocks CI at a fine step

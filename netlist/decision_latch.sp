@@ -2,7 +2,7 @@
 
 * The sense inverters trip at 0.36 to 0.42 V over the corners. That lies
 * between a losing node, whose current is sunk by the winner's fully driven
-* transistor (under 0.05 V), and an undecided node, where each side sinks its
+* transistor (0.07 V at typ, 0.09 V at fast_hot_low), and an undecided node, where each side sinks its
 * own copy current at one gate-source voltage (0.5 V or more at 20 uA).
 * An unresolved pair therefore raises both WA and WB and never neither.
 * The sense NMOS is long like the pair, so both thresholds move together.

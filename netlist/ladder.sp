@@ -28,7 +28,7 @@ xcn VREFN VSS cap_cmim w=14u l=14u $ about 0.3 pF
 
 * tap wires to two preamps each
 * The taps carry no decoupling capacitors. A common kick from the preamps excites the slowest mode of the
-* string, about R C / pi^2 of the whole ladder (2 ns with 0.3 pF a tap), while the bare taps recover within 0.1 mV by the strobe.
+* string, about R C / pi^2 of the whole ladder (2 ns with 0.3 pF a tap), while the bare taps come back within 0.5 mV in 1.6 to 2.3 ns (review/ladder_taps.sp at the crossings).
 cwire_tap1 TAP1 VSS 15f $ wire load, tap to preamps k and 16-k
 cwire_tap2 TAP2 VSS 15f
 cwire_tap3 TAP3 VSS 15f

@@ -8,7 +8,7 @@ Each note is a failure met while the first cut was built, with its cause and its
 
 **Window edges skewed by DIBL.** The outer devices of the window pairs drained into VDD, so the two sides of a pair saw different drain voltages and Iw at a transition was 1.23 IB instead of about 1.4 IB. The outer drains now go to a half-size diode (dump), and Iw at the transitions is 1.30 to 1.47 IB over the corners (review/window_sweep.sp).
 
-**Window tail current moved with the common source.** With bare l = 1 um tails, IB moved 17% at fast_cold as the common source followed the higher gate, and Iw far outside the window reached 1.22 IB, too close to Iref. Local cascodes hold IB within 1% over the sweep.
+**Window tail current moved with the common source.** With bare l = 1 um tails, IB moved 17% at fast_cold as the common source followed the higher gate, and Iw far outside the window reached 1.22 IB, too close to Iref. Local cascodes held IB within 1% over the sweep in the first cut. The self-cascoded tails of the revision move IB by 1.7 to 3.3% over the sweep (review/window_sweep.sp).
 
 **Comparator latch too slow.** A PMOS StrongARM took 0.45 to 0.75 ns to decide at slow_cold. A PMOS-input double-tail latch decides in 0.17 to 0.28 ns at slow_cold (review/current_comparator_step.sp).
 
