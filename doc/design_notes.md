@@ -138,3 +138,6 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every dev
 2. A grounded-gate cascode between each copy and its switch (4u/0.13u): +34.5% and -20.8%, with up to 1.0% left at a strobe. With the switch open no current flows, so the copy's drain still rises to VDD.
 3. Switches of 1 um: +36.8% and -30%.
 4. A compensating capacitor from an inverted FLAG_B edge onto IWG: a 2 fF MIM capacitor gave the best figures (+19.4% and -30.1% at slow_cold, +38.7% and -27.4% at fast_cold, at most 0.8% left at a strobe, codes at slow_cold and fast_cold without error, 5.449 mW at typ), and a 1u/0.25u MOS capacitor +24.7% and -29.7%. Neither changed the wrong and missing flags of slice_step, which come from settling, and a capacitor driven from FLAG directly arrived one gate early and doubled the peak. The comparator was left as it was.
+
+**Boost peak at fast_cold_wcs.** The NMOS switch gates peak at 1.51 V at fast_cold and 1.53 V at fast_cold_wcs after each kick (review/track_hold_dc.sp). Boost capacitors of 2.0 um instead of 2.3 um lowered the peak only to 1.49 and 1.51 V, and the track time constant at 0.60 V per side grew to 0.39 ns at slow_cold and 0.43 ns at slow_cold_bcs (0.35 ns there with 2.3 um), so the capacitors were kept at 2.3 um and the crossing stays listed.
+
