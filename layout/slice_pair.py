@@ -24,39 +24,54 @@ KLAYOUT_TECH = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klay
 ACTIV, GATPOLY, CONT, METAL1, PSD, NWELL, NBULAY, SUBSTRATE = (1, 0), (5, 0), (6, 0), (8, 0), (14, 0), (31, 0), (32, 0), (40, 0)
 METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0)]
 VIAS = [(19, 0), (29, 0), (49, 0), (66, 0)]
-LABEL = (50, 25)
+LABELS = {0: (8, 25), 3: (50, 25)}
 
 # Wiring grid in um, on the kit's 5 nm grid
 WIRE, VIA, PITCH, PAD = 0.29, 0.19, 0.6, 0.5
-# Channel tracks sit twice the strap pitch apart, because coupling between long neighbours dominated their load.
-TRACK_PITCH = 1.2
-GAP, BLOCK_GAP = 0.4, 1.0
+TRACK_PITCH = 1.0
+GAP, AXIS_GAP, FEED_WIDTH = 0.4, 0.5, 1.2
 ACTIVE_Y = 0.6
-SUPPLY_WIDTH = 2.0
-# Metal indices: PMOS row straps on Metal3, NMOS row straps on Metal5, channel tracks on Metal4
+SPINE_WIDTH = 1.0
+# Metal indices: straps of A rows on Metal3, of B rows on Metal5, tracks and jogs on Metal4
 ROW_A_STRAP, ROW_B_STRAP, TRACK = 2, 4, 3
-RAIL = {"nmos": "VSS", "pmos": "VDD"}
+RAIL = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
+# Supply spines at both outer edges join the rails: VSS on Metal5, VDD on Metal3
+SPINE = {"VSS": (1.5, 4), "VDD": (3.0, 2)}
+# Nets whose tracks go nearest their rows
+CRITICAL = {"upper_outp", "upper_outn", "POP", "PON", "xlower.iwg", "xupper.iwg", "lower_right", "upper_left"}
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
-# Placement of one slice, from its outer edge towards the latch
-# A tuple is a matched group: "common" for a common centroid, "inter" for an interdigitated pair.
-# The preamp's rows end at the window, so its outputs stay short.
-SLICE = [
-    {"A": ["xpre.xs1", "xpre.xsd", "xpre.xs2"],
-     "B": ["xpre.xtd", "xpre.xt1", "xpre.xt2", "xpre.xr1", "xpre.xn1",
-           ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn4", "xpre.xr2"],
-     "align": "right"},
-    {"A": ["xwin.xdd", "xwin.xd", "xcmp.xcopy", "xcmp.xref", "xcmp.xmatcha", "xcmp.xmatchb", "xcmp.xcasa",
-           "xcmp.xcasb", "xcmp.xtail", "xcmp.xkeep", "xcmp.xia", "xcmp.xib", "xcmp.xka", "xcmp.xkb", "xcmp.xpa",
-           "xcmp.xpb", "xcmp.xqa", "xcmp.xqb", "xcmp.xdp", "xcmp.xbp1", "xcmp.xbp2", "xcmp.xcl", "xcmp.xsl",
-           "xcmp.xcr", "xcmp.xsr", "xcmp.xbl", "xcmp.xbr"],
-     "B": ["xwin.xtl", "xwin.xcl", ("inter", "xwin.xl1", "xwin.xl2"), ("inter", "xwin.xu1", "xwin.xu2"),
-           "xwin.xcu", "xwin.xtu", "xcmp.xra", "xcmp.xrb", "xcmp.xza", "xcmp.xzb", "xcmp.xsa", "xcmp.xsb",
-           "xcmp.xna", "xcmp.xnb", "xcmp.xdn", "xcmp.xbn1", "xcmp.xbn2"]},
+# Floorplan, strips from top to bottom
+# Each strip is a top row A and a bottom row B on either side of one channel of tracks. A row holds one kind
+# of device. "center" items sit once on the pair's axis, "side" items are the lower slice's from the axis
+# outward, and the upper slice mirrors them. A tuple is a matched group: "common" for a common centroid,
+# "inter" for an interdigitated pair. ("feed", net) or ("feed", device, pin) reserves a slot where a net
+# passes from the B row of one strip to the A row of the next.
+STRIPS = [
+    # preamp inputs, tails and loads
+    {"A": {"side": ["xpre.xr1", "xpre.xr2", "xpre.xt1", "xpre.xt2", "xpre.xtd"]},
+     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"),
+                    "xpre.xn1", "xpre.xn4", ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0)]}},
+    # windows, summing diodes and the diode's copies
+    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), "xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xpre.xs1", "xpre.xsd",
+                    ("feed", "xpre.xtd", 0), "xpre.xs2", ("feed", "xpre.xt1", 1), "xcmp.xmatcha", "xcmp.xcasa", "xcmp.xcasb",
+                    "xcmp.xmatchb", "xcmp.xref"]},
+     "B": {"side": [("feed", "xcmp.xcr", 0), ("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
+                    ("feed", "xcmp.xcl", 0), ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0),
+                    "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]}},
+    # comparator and the shared decision latch
+    {"A": {"center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
+                      "xlatch.xrestore_b", "xlatch.xsense_pb"],
+           "side": ["xcmp.xbr", "xcmp.xsr", ("feed", "xcmp.xcr", 0), "xcmp.xsl", "xcmp.xbl", ("feed", "xcmp.xcl", 0),
+                    "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa", "xcmp.xqa", "xcmp.xqb", "xcmp.xpb",
+                    "xcmp.xka", "xcmp.xia", "xcmp.xtail", "xcmp.xkeep", "xcmp.xib", "xcmp.xkb",
+                    ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0)]},
+     "B": {"center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
+                      ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
+                      "xlatch.xdrive_nb"],
+           "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xsa", "xcmp.xza", "xcmp.xzb",
+                    "xcmp.xsb", "xcmp.xnb", "xcmp.xra", "xcmp.xrb"]}},
 ]
-LATCH = {"A": ["xdrive_pa", "xsense_pa", "xrestore_a", "xrestore_b", "xsense_pb", "xdrive_pb"],
-         "B": ["xdrive_na", "xsense_na", "xreset_a", ("inter", "xcross_a", "xcross_b"), "xreset_b",
-               "xsense_nb", "xdrive_nb"]}
 
 
 def microns(text):
@@ -152,6 +167,10 @@ def group_parts(kind, names, devices):
 def row_parts(items, prefix, devices, placed):
     parts = []
     for item in items:
+        if isinstance(item, tuple) and item[0] == "feed":
+            net = devices[prefix + item[1]]["pins"][item[2]] if len(item) == 3 else item[1]
+            parts.append({"device": None, "feed": net, "kind": "feed", "nets": [net]})
+            continue
         names = [prefix + name for name in (item[1:] if isinstance(item, tuple) else [item])]
         missing = [name for name in names if name not in devices]
         if missing:
@@ -161,7 +180,7 @@ def row_parts(items, prefix, devices, placed):
         if isinstance(item, tuple) and len(names) > 1:
             group = group_parts(item[0], names, devices)
             # share one dummy between two matched groups side by side
-            if parts and parts[-1]["device"] is None and parts[-1]["spec"] == group[0]["spec"]:
+            if parts and parts[-1]["device"] is None and parts[-1].get("spec") == group[0]["spec"]:
                 group = group[1:]
             parts += group
         else:
@@ -197,7 +216,7 @@ def klayout_step():
     view.max_hier()
     view.zoom_fit()
     box = view.active_cellview().cell.dbbox()
-    width = 2400
+    width = 1200
     view.save_image(str(PNG), width, max(200, int(width * box.height() / box.width())))
 
 
@@ -256,8 +275,8 @@ def device_cell(name, pcell, kind):
         square(cell, start + n * 0.36, low - 0.38, 0.16, CONT)
     rect(cell, 0, low - 0.525, width, low - 0.235, METAL1)
 
-    # drains on a Metal2 bar across the active area
-    drain_y = (low + high) / 2
+    # drains on a Metal2 bar near the gate, so the drain strap does not run along the source strap
+    drain_y = min((low + high) / 2, low + 0.3)
     for x0, _ in strips[1::2]:
         # widen the landing to the Metal1 minimum area, which a narrow device's own strip does not reach
         rect(cell, x0 + 0.08 - 0.16, drain_y - WIRE / 2, x0 + 0.08 + 0.16, drain_y + WIRE / 2, METAL1)
@@ -275,12 +294,13 @@ def device_cell(name, pcell, kind):
     return cell, pads, (width, source_y + WIRE / 2)
 
 
-def stack(cell, x, y, low, high):
+def stack(cell, x, y, low, high, upright=False):
     """Vias from metal index low up to high, with a landing pad on each metal between."""
+    across, along = (WIRE, PAD) if upright else (PAD, WIRE)
     for metal in range(low, high):
         square(cell, x, y, VIA, VIAS[metal])
         if low < metal + 1 < high:
-            rect(cell, x - PAD / 2, y - WIRE / 2, x + PAD / 2, y + WIRE / 2, METALS[metal + 1])
+            rect(cell, x - across / 2, y - along / 2, x + across / 2, y + along / 2, METALS[metal + 1])
         if metal == 0 and metal == low:
             square(cell, x, y, WIRE, METAL1)
 
@@ -299,14 +319,31 @@ def tap_rail(cell, x0, x1, y0, kind):
     rect(cell, x0 + 0.03, y0 + 0.03, x1 - 0.03, y0 + 0.97, METAL1)
 
 
-def assign_tracks(spans):
-    """Left-edge packing: nets whose spans do not overlap share a track."""
-    ends, tracks = [], {}
-    for net, (x0, x1) in sorted(spans.items(), key=lambda item: item[1]):
-        index = next((n for n, end in enumerate(ends) if end + PITCH + WIRE < x0), len(ends))
-        ends[index:index + 1] = [x1]
-        tracks[net] = index
-    return tracks, len(ends)
+def assign_tracks(spans, pull=None):
+    """Pack spans that do not overlap onto shared tracks, the first track on top.
+
+    Without a pull this is left-edge packing. With one, the nets that pull hardest take the tracks nearest their
+    row, upward for a positive pull and downward for a negative one, so their straps stay short.
+    """
+    if pull is None:
+        ends, tracks = [], {}
+        for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1], str(item[0]))):
+            index = next((n for n, end in enumerate(ends) if end + PITCH + WIRE < x0), len(ends))
+            ends[index:index + 1] = [x1]
+            tracks[net] = index
+        return tracks, len(ends)
+    upper, lower = [], []
+    for net in sorted(spans, key=lambda key: (-abs(pull[key]), spans[key], str(key))):
+        x0, x1 = spans[net]
+        side = upper if pull[net] >= 0 else lower
+        track = next((track for track in side if all(b + PITCH + WIRE < x0 or x1 + PITCH + WIRE < a
+                                                     for a, b in track.values())), None)
+        if track is None:
+            track = {}
+            side.append(track)
+        track[net] = (x0, x1)
+    order = upper + lower[::-1]
+    return {net: index for index, track in enumerate(order) for net in track}, len(order)
 
 
 def write_lvs_netlist():
@@ -322,6 +359,33 @@ def write_lvs_netlist():
     print(f"wrote {LVS.relative_to(ROOT)}")
 
 
+def row_kind(parts):
+    kinds = {"nmos" if part["kind"] == "rppd" else part["kind"] for part in parts if part["device"] or "spec" in part}
+    if len(kinds) > 1:
+        sys.exit(f"a row holds both {' and '.join(sorted(kinds))} devices")
+    return kinds.pop() if kinds else "nmos"
+
+
+def place_row(center, side, wired):
+    """Centre parts about x = 0, the lower slice's parts leftward from them and their mirror images rightward."""
+    def width(part):
+        return FEED_WIDTH if "feed" in part else wired[part["cell"]][2][0]
+
+    placements = []
+    span = sum(width(part) + GAP for part in center) - GAP if center else 0.0
+    x = -span / 2
+    for part in center:
+        placements.append({"part": part, "x": snap(x), "width": width(part), "mirror": False})
+        x += width(part) + GAP
+    right = -span / 2 - (GAP if center else AXIS_GAP)
+    for lower, upper in side:
+        x = right - width(lower)
+        placements.append({"part": lower, "x": snap(x), "width": width(lower), "mirror": False})
+        placements.append({"part": upper, "x": snap(-x - width(lower)), "width": width(lower), "mirror": True})
+        right = x - GAP
+    return placements
+
+
 def main():
     write_lvs_netlist()
 
@@ -332,22 +396,35 @@ def main():
     flatten(subckts, "slice_pair", "", top["ports"], devices)
     print(f"slice_pair: {len(devices)} devices, ports {' '.join(top['ports'])}")
 
-    # split into rows of parts
+    # split each row into parts, the two slices side by side
     placed = set()
-    slices = {side: [{row: row_parts(block[row], f"x{side}.", devices, placed) for row in "AB"}
-                     | {"align": block.get("align")} for block in SLICE] for side in ("lower", "upper")}
-    latch = {row: row_parts(LATCH[row], "xlatch.", devices, placed) for row in "AB"}
+    rows = []
+    for strip in STRIPS:
+        for name in "AB":
+            plan = strip.get(name, {})
+            center = row_parts(plan.get("center", []), "", devices, placed)
+            lower = row_parts(plan.get("side", []), "xlower.", devices, placed)
+            upper = row_parts(plan.get("side", []), "xupper.", devices, placed)
+            rows.append({"strip": len(rows) // 2, "name": name, "center": center, "side": list(zip(lower, upper))})
     for name in sorted(set(devices) - placed):
-        print(f"  {name} is in no placement list and goes to the end of its row")
-        side = name.split(".")[0]
-        target = slices[side[1:]][-1] if side in ("xlower", "xupper") else latch
-        target["A" if devices[name]["kind"] == "pmos" else "B"] += parts_of(name, devices[name], 1)
+        if name.startswith("xupper."):
+            continue
+        kind = "pmos" if devices[name]["kind"] == "pmos" else "nmos"
+        row = next(row for row in reversed(rows) if row_kind(row["center"] + [p for pair in row["side"] for p in pair]) == kind)
+        print(f"  {name} is in no placement list and goes to the end of strip {row['strip']} row {row['name']}")
+        if name.startswith("xlower."):
+            mate = "xupper." + name[len("xlower."):]
+            row["side"] += list(zip(parts_of(name, devices[name], 1), parts_of(mate, devices[mate], 1)))
+        else:
+            row["center"] += parts_of(name, devices[name], 1)
+    for row in rows:
+        row["parts"] = row["center"] + [part for pair in row["side"] for part in pair]
+        row["kind"] = row_kind(row["parts"])
+        row["rail"] = RAIL[row["kind"]]
 
     # generate one PCell for each size
-    all_parts = [part for side in slices.values() for block in side for row in "AB" for part in block[row]]
-    all_parts += latch["A"] + latch["B"]
     specs = {}
-    for part in all_parts:
+    for part in (part for row in rows for part in row["parts"] if "spec" in part):
         kind, w, l, extra = part["spec"]
         key = re.sub(r"[^\w]", "p", f"{kind}_{w}_{l}_{extra}")
         part["cell"] = key
@@ -359,99 +436,163 @@ def main():
         pcell.remove(*pcell.labels)
         wired[pcell.name] = device_cell(pcell.name, pcell, specs[pcell.name][1])
 
-    # place each row left to right, block by block
-    placements = []
+    # place every row about the pair's axis
+    for row in rows:
+        row["placements"] = place_row(row["center"], row["side"], wired)
+        row["height"] = max([wired[p["part"]["cell"]][2][1] for p in row["placements"] if "cell" in p["part"]] or [0.0])
+    edge = max(abs(p["x"] + side * p["width"]) for row in rows for p in row["placements"] for side in (0, 1)) + 1.0
+    print(f"placed {sum(len(row['placements']) for row in rows)} parts in {len(rows)} rows, {2 * edge:.1f} um wide")
 
-    def place_block(block, x0):
-        lengths = {row: sum(wired[part["cell"]][2][0] + GAP for part in block[row]) - GAP for row in "AB"}
-        width = max(lengths.values())
-        for row in "AB":
-            x = x0 + (width - lengths[row] if block.get("align") == "right" else 0)
-            for part in block[row]:
-                size = wired[part["cell"]][2]
-                placements.append({"part": part, "row": row, "x": snap(x), "size": size, "mirror": False})
-                x += size[0] + GAP
-        return width
+    # collect the terminals of each channel
+    strips = len(STRIPS)
+    channels = [[] for _ in range(strips)]
+    for row in rows:
+        for place in row["placements"]:
+            part = place["part"]
+            if "feed" in part:
+                channels[row["strip"]].append({"net": part["feed"], "x": snap(place["x"] + FEED_WIDTH / 2),
+                                               "row": row, "feed": "down" if row["name"] == "B" else "up"})
+                continue
+            for (px, py, metal), net in zip(wired[part["cell"]][1], part["nets"]):
+                gx = snap(place["x"] + (place["width"] - px if place["mirror"] else px))
+                terminal = {"net": net, "x": gx, "local_y": py, "metal": metal, "row": row}
+                if net == row["rail"]:
+                    terminal["to_rail"] = True
+                elif net in SPINE:
+                    terminal["key"] = (net, -1 if gx < 0 else 1)
+                channels[row["strip"]].append(terminal)
 
-    x = 0.0
-    for block in slices["lower"]:
-        x += place_block(block, x) + BLOCK_GAP
-    lower_width = max(place["x"] + place["size"][0] for place in placements)
-    x += place_block(latch, x)
-    total = x + BLOCK_GAP + lower_width
+    # pack the tracks of each channel, supplies of the wrong kind running out to their spine
+    for channel in channels:
+        spans = {}
+        for terminal in channel:
+            if terminal.get("to_rail"):
+                continue
+            key = terminal.setdefault("key", terminal["net"])
+            low, high = spans.get(key, (terminal["x"], terminal["x"]))
+            spans[key] = (min(low, terminal["x"]), max(high, terminal["x"]))
+        for key in spans:
+            if isinstance(key, tuple):
+                reach = key[1] * (edge + SPINE[key[0]][0])
+                spans[key] = (min(spans[key][0], reach), max(spans[key][1], reach))
+        pull = dict.fromkeys(spans, 0)
+        for terminal in channel:
+            if not terminal.get("to_rail"):
+                pull[terminal["key"]] += 1 if terminal["row"]["name"] == "A" else -1
+        pull = {key: value * (10 if key in CRITICAL else 1) for key, value in pull.items()}
+        tracks, count = assign_tracks(spans, pull)
+        channel.append({"spans": spans, "tracks": tracks, "count": count})
 
-    # mirror the lower slice about the latch for the upper one
-    for block_lower, block_upper in zip(slices["lower"], slices["upper"]):
-        for row in "AB":
-            for lower, upper in zip(block_lower[row], block_upper[row]):
-                mate = next(place for place in placements if place["part"] is lower)
-                placements.append({"part": upper, "row": row, "x": snap(total - mate["x"] - mate["size"][0]),
-                                   "size": mate["size"], "mirror": True})
-    print(f"placed {len(placements)} parts over {total:.1f} um")
+    # pair the feeds of each gap and pack their jogs
+    gaps = []
+    for index in range(strips - 1):
+        down = {t["net"]: t["x"] for t in channels[index][:-1] if t.get("feed") == "down"}
+        up = {t["net"]: t["x"] for t in channels[index + 1][:-1] if t.get("feed") == "up"}
+        if set(down) != set(up):
+            sys.exit(f"feeds below strip {index} unpaired: {' '.join(sorted(set(down) ^ set(up)))}")
+        spans = {net: (min(down[net], up[net]), max(down[net], up[net])) for net in down}
+        lanes, count = assign_tracks(spans)
+        gaps.append({"spans": spans, "lanes": lanes, "count": count})
 
-    # find the pads in the top cell's coordinates
-    row_b_top = 0.0
-    terminals = []
-    for place in placements:
-        part, width = place["part"], place["size"][0]
-        for (px, py, metal), net in zip(wired[part["cell"]][1], part["nets"]):
-            gx = place["x"] + (width - px if place["mirror"] else px)
-            terminals.append({"net": net, "x": snap(gx), "local_y": py, "metal": metal, "row": place["row"]})
-
-    # tie the rails at both ends of the rows
-    for end in (-0.8, total + 0.8):
-        terminals.append({"net": "VSS", "x": snap(end), "local_y": None, "metal": 0, "row": "B", "rail": True})
-        terminals.append({"net": "VDD", "x": snap(end), "local_y": None, "metal": 0, "row": "A", "rail": True})
-
-    # pack the channel tracks
-    spans = {}
-    for terminal in terminals:
-        low, high = spans.get(terminal["net"], (terminal["x"], terminal["x"]))
-        spans[terminal["net"]] = (min(low, terminal["x"]), max(high, terminal["x"]))
-    supplies = {"VSS", "VDD"}
-    tracks, count = assign_tracks({net: span for net, span in spans.items() if net not in supplies})
-    ptap_y = row_b_top + 0.6
-    channel = ptap_y + 1.0 + 1.0
-    track_y = {net: channel + SUPPLY_WIDTH + 0.4 + index * TRACK_PITCH for net, index in tracks.items()}
-    track_y["VSS"] = channel + SUPPLY_WIDTH / 2
-    track_y["VDD"] = channel + SUPPLY_WIDTH + 0.4 + count * TRACK_PITCH + SUPPLY_WIDTH / 2
-    ntap_y = track_y["VDD"] + SUPPLY_WIDTH / 2 + 0.8
-    row_a_base = ntap_y + 1.0 + 1.4
-    print(f"{len(spans)} nets on {count} signal tracks and two supply tracks")
+    # stack the strips from the top down
+    y = 0.0
+    for index in range(strips):
+        row_a, row_b = rows[2 * index], rows[2 * index + 1]
+        info = channels[index][-1]
+        row_a["top"] = y
+        row_a["edge"] = y - row_a["height"]
+        row_a["rail_y"] = row_a["edge"] - (1.4 if row_a["kind"] == "pmos" else 0.6) - 1.0
+        first = row_a["rail_y"] - 0.8
+        info["y"] = {key: first - track * TRACK_PITCH for key, track in info["tracks"].items()}
+        last = first - max(info["count"] - 1, 0) * TRACK_PITCH
+        row_b["rail_y"] = last - 0.8 - 1.0
+        row_b["edge"] = row_b["rail_y"] - (1.4 if row_b["kind"] == "pmos" else 0.6)
+        row_b["top"] = row_b["edge"] - row_b["height"]
+        y = row_b["top"]
+        if index < strips - 1:
+            gap = gaps[index]
+            gap["y"] = {net: y - 1.0 - lane * TRACK_PITCH for net, lane in gap["lanes"].items()}
+            y -= max(2.0, 1.0 + gap["count"] * TRACK_PITCH + 0.6)
+    print(f"{strips} strips, channels of {', '.join(str(c[-1]['count']) for c in channels)} tracks")
 
     # draw parts, taps and wells
     cell = gdstk.Cell("slice_pair")
-    for place in placements:
-        device, width = wired[place["part"]["cell"]][0], place["size"][0]
-        a = place["row"] == "A"
-        origin = (place["x"] + (width if place["mirror"] else 0), row_a_base if a else row_b_top)
-        rotation = 3.141592653589793 if place["mirror"] else 0
-        reflect = a == place["mirror"]
-        cell.add(gdstk.Reference(device, (snap(origin[0]), snap(origin[1])), rotation=rotation, x_reflection=reflect))
-    tap_rail(cell, -1.6, total + 1.6, ptap_y, "ptap")
-    tap_rail(cell, -1.6, total + 1.6, ntap_y, "ntap")
-    row_a_top = row_a_base + max(place["size"][1] for place in placements if place["row"] == "A")
-    rect(cell, -1.6 - 0.24, ntap_y - 0.24, total + 1.6 + 0.24, row_a_top + 0.5, NWELL)
+    reach = edge + max(offset for offset, _ in SPINE.values()) + 0.6
+    for row in rows:
+        a = row["name"] == "A"
+        for place in row["placements"]:
+            if "cell" not in place["part"]:
+                continue
+            device = wired[place["part"]["cell"]][0]
+            origin = (place["x"] + (place["width"] if place["mirror"] else 0), row["edge"])
+            rotation = 3.141592653589793 if place["mirror"] else 0
+            cell.add(gdstk.Reference(device, (snap(origin[0]), snap(origin[1])), rotation=rotation,
+                                     x_reflection=(a == place["mirror"])))
+        pmos = row["kind"] == "pmos"
+        tap_rail(cell, -reach, reach, row["rail_y"], "ntap" if pmos else "ptap")
+        if pmos:
+            low, high = (row["rail_y"] - 0.24, row["top"] + 0.5) if a else (row["top"] - 0.5, row["rail_y"] + 1.24)
+            rect(cell, -reach - 0.24, low, reach + 0.24, high, NWELL)
 
-    # draw straps, vias and tracks
-    for terminal in terminals:
-        net, x, a = terminal["net"], terminal["x"], terminal["row"] == "A"
-        if terminal.get("rail"):
-            y = (ntap_y if a else ptap_y) + 0.5
-        else:
-            y = row_a_base + terminal["local_y"] if a else row_b_top - terminal["local_y"]
-        strap = ROW_A_STRAP if a else ROW_B_STRAP
-        stack(cell, x, y, terminal["metal"], strap)
-        ty = track_y[net]
-        rect(cell, x - WIRE / 2, min(y, ty) - WIRE / 2, x + WIRE / 2, max(y, ty) + WIRE / 2, METALS[strap])
-        square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
-    for net, (x0, x1) in spans.items():
-        half = SUPPLY_WIDTH / 2 if net in supplies else WIRE / 2
-        rect(cell, x0 - PITCH / 2, track_y[net] - half, x1 + PITCH / 2, track_y[net] + half, METALS[TRACK])
+    # draw straps, feeds and tracks
+    for index, channel in enumerate(channels):
+        info = channel[-1]
+        for terminal in channel[:-1]:
+            row, x = terminal["row"], terminal["x"]
+            a = row["name"] == "A"
+            strap = ROW_A_STRAP if a else ROW_B_STRAP
+            if terminal.get("feed") == "down":
+                ty, ly = info["y"][terminal["net"]], gaps[index]["y"][terminal["net"]]
+                rect(cell, x - WIRE / 2, ly - WIRE / 2, x + WIRE / 2, ty + WIRE / 2, METALS[strap])
+                square(cell, x, ty, VIA, VIAS[TRACK])
+                square(cell, x, ly, VIA, VIAS[TRACK])
+                continue
+            if terminal.get("feed") == "up":
+                ty, ly = info["y"][terminal["net"]], gaps[index - 1]["y"][terminal["net"]]
+                rect(cell, x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, ly + WIRE / 2, METALS[strap])
+                square(cell, x, ty, VIA, VIAS[strap])
+                square(cell, x, ly, VIA, VIAS[strap])
+                continue
+            y = row["edge"] + terminal["local_y"] if a else row["edge"] - terminal["local_y"]
+            stack(cell, x, y, terminal["metal"], strap)
+            if terminal.get("to_rail"):
+                ty = row["rail_y"] + 0.5
+                stack(cell, x, ty, 0, strap, upright=True)
+            else:
+                ty = info["y"][terminal["key"]]
+                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
+            rect(cell, x - WIRE / 2, min(y, ty) - WIRE / 2, x + WIRE / 2, max(y, ty) + WIRE / 2, METALS[strap])
+        for key, (x0, x1) in info["spans"].items():
+            ty = info["y"][key]
+            rect(cell, x0 - PITCH / 2, ty - WIRE / 2, x1 + PITCH / 2, ty + WIRE / 2, METALS[TRACK])
+            if isinstance(key, tuple):
+                offset, metal = SPINE[key[0]]
+                square(cell, key[1] * (edge + offset), ty, VIA, VIAS[min(metal, TRACK)])
+    for gap in gaps:
+        for net, (x0, x1) in gap["spans"].items():
+            ly = gap["y"][net]
+            rect(cell, x0 - PITCH / 2, ly - WIRE / 2, x1 + PITCH / 2, ly + WIRE / 2, METALS[TRACK])
 
-    # label the ports on their tracks
+    # join the rails with a spine for each supply at both edges
+    for net, (offset, metal) in SPINE.items():
+        rails = [row["rail_y"] + 0.5 for row in rows if row["rail"] == net]
+        everything = [row["rail_y"] + 0.5 for row in rows]
+        for side in (-1, 1):
+            x = side * (edge + offset)
+            rect(cell, x - SPINE_WIDTH / 2, min(everything) - 0.5, x + SPINE_WIDTH / 2, max(everything) + 0.5,
+                 METALS[metal])
+            for rail_y in rails:
+                stack(cell, x, rail_y, 0, metal, upright=True)
+
+    # label the ports, on a track or on a rail
     for port in top["ports"]:
-        cell.add(gdstk.Label(port, (snap(spans[port][0]), snap(track_y[port])), layer=LABEL[0], texttype=LABEL[1]))
+        if port in SPINE:
+            row = next(row for row in rows if row["rail"] == port)
+            spot, layer = (-edge, row["rail_y"] + 0.5), LABELS[0]
+        else:
+            index, info = next((i, c[-1]) for i, c in enumerate(channels) if port in c[-1]["spans"])
+            spot, layer = (info["spans"][port][0], info["y"][port]), LABELS[TRACK]
+        cell.add(gdstk.Label(port, (snap(spot[0]), snap(spot[1])), layer=layer[0], texttype=layer[1]))
 
     # write the GDS and its picture
     GDS.parent.mkdir(parents=True, exist_ok=True)
