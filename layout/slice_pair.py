@@ -50,22 +50,23 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 STRIPS = [
     # preamp inputs, tails and loads
     {"A": {"side": ["xpre.xr1", "xpre.xr2", "xpre.xt1", "xpre.xt2", "xpre.xtd"]},
-     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"),
-                    "xpre.xn1", "xpre.xn4", ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0)]}},
-    # windows, summing diodes and the diode's copies
-    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), "xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xpre.xs1", "xpre.xsd",
-                    ("feed", "xpre.xtd", 0), "xpre.xs2", ("feed", "xpre.xt1", 1), "xcmp.xmatcha", "xcmp.xcasa", "xcmp.xcasb",
-                    "xcmp.xmatchb", "xcmp.xref"]},
-     "B": {"side": [("feed", "xcmp.xcr", 0), ("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
-                    ("feed", "xcmp.xcl", 0), ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0),
-                    "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]}},
+     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0),
+                    ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4",
+                    ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0)]}},
+    # windows, summing diodes, the diode's copies and the preamp's sources
+    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("inter", "xwin.xu1", "xwin.xu2"),
+                    ("inter", "xwin.xl1", "xwin.xl2"), ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0),
+                    "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]},
+     "B": {"side": ["xpre.xs1", "xpre.xsd", "xpre.xs2", "xcmp.xcr", ("feed", "xcmp.xcr", 0), "xwin.xd", "xcmp.xcopy",
+                    "xcmp.xcl", ("feed", "xcmp.xcl", 0), "xwin.xdd", "xcmp.xmatcha", "xcmp.xcasa",
+                    ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0), "xcmp.xcasb", "xcmp.xmatchb", "xcmp.xref"]}},
     # comparator and the shared decision latch
     {"A": {"center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
                       "xlatch.xrestore_b", "xlatch.xsense_pb"],
            "side": ["xcmp.xbr", "xcmp.xsr", ("feed", "xcmp.xcr", 0), "xcmp.xsl", "xcmp.xbl", ("feed", "xcmp.xcl", 0),
                     "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa", "xcmp.xqa", "xcmp.xqb", "xcmp.xpb",
-                    "xcmp.xka", "xcmp.xia", "xcmp.xtail", "xcmp.xkeep", "xcmp.xib", "xcmp.xkb",
-                    ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0)]},
+                    "xcmp.xka", "xcmp.xia", ("feed", "xcmp.xcasa", 0), "xcmp.xtail", "xcmp.xkeep",
+                    ("feed", "xcmp.xcasb", 0), "xcmp.xib", "xcmp.xkb"]},
      "B": {"center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
                       ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
                       "xlatch.xdrive_nb"],
@@ -494,25 +495,26 @@ def main():
         lanes, count = assign_tracks(spans)
         gaps.append({"spans": spans, "lanes": lanes, "count": count})
 
-    # stack the strips from the top down
+    # stack the strips from the top down, each row's tap rail on its far side
+    # The rails sit away from the channel, so the straps of nets that cross the channel stay short.
     y = 0.0
     for index in range(strips):
         row_a, row_b = rows[2 * index], rows[2 * index + 1]
         info = channels[index][-1]
-        row_a["top"] = y
-        row_a["edge"] = y - row_a["height"]
-        row_a["rail_y"] = row_a["edge"] - (1.4 if row_a["kind"] == "pmos" else 0.6) - 1.0
-        first = row_a["rail_y"] - 0.8
+        row_a["rail_y"] = y - 1.0
+        row_a["top"] = row_a["rail_y"] - (1.4 if row_a["kind"] == "pmos" else 0.6)
+        row_a["edge"] = row_a["top"] - row_a["height"]
+        first = row_a["edge"] - 0.8
         info["y"] = {key: first - track * TRACK_PITCH for key, track in info["tracks"].items()}
         last = first - max(info["count"] - 1, 0) * TRACK_PITCH
-        row_b["rail_y"] = last - 0.8 - 1.0
-        row_b["edge"] = row_b["rail_y"] - (1.4 if row_b["kind"] == "pmos" else 0.6)
+        row_b["edge"] = last - 0.8
         row_b["top"] = row_b["edge"] - row_b["height"]
-        y = row_b["top"]
+        row_b["rail_y"] = row_b["top"] - (1.4 if row_b["kind"] == "pmos" else 0.6) - 1.0
+        y = row_b["rail_y"]
         if index < strips - 1:
             gap = gaps[index]
-            gap["y"] = {net: y - 1.0 - lane * TRACK_PITCH for net, lane in gap["lanes"].items()}
-            y -= max(2.0, 1.0 + gap["count"] * TRACK_PITCH + 0.6)
+            gap["y"] = {net: y - 0.8 - lane * TRACK_PITCH for net, lane in gap["lanes"].items()}
+            y -= max(1.6, 0.8 + gap["count"] * TRACK_PITCH + 0.6)
     print(f"{strips} strips, channels of {', '.join(str(c[-1]['count']) for c in channels)} tracks")
 
     # draw parts, taps and wells
@@ -531,7 +533,7 @@ def main():
         pmos = row["kind"] == "pmos"
         tap_rail(cell, -reach, reach, row["rail_y"], "ntap" if pmos else "ptap")
         if pmos:
-            low, high = (row["rail_y"] - 0.24, row["top"] + 0.5) if a else (row["top"] - 0.5, row["rail_y"] + 1.24)
+            low, high = (row["edge"] - 0.5, row["rail_y"] + 1.24) if a else (row["rail_y"] - 0.24, row["edge"] + 0.5)
             rect(cell, -reach - 0.24, low, reach + 0.24, high, NWELL)
 
     # draw straps, feeds and tracks
@@ -544,14 +546,14 @@ def main():
             if terminal.get("feed") == "down":
                 ty, ly = info["y"][terminal["net"]], gaps[index]["y"][terminal["net"]]
                 rect(cell, x - WIRE / 2, ly - WIRE / 2, x + WIRE / 2, ty + WIRE / 2, METALS[strap])
-                square(cell, x, ty, VIA, VIAS[TRACK])
-                square(cell, x, ly, VIA, VIAS[TRACK])
+                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
+                square(cell, x, ly, VIA, VIAS[min(strap, TRACK)])
                 continue
             if terminal.get("feed") == "up":
                 ty, ly = info["y"][terminal["net"]], gaps[index - 1]["y"][terminal["net"]]
                 rect(cell, x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, ly + WIRE / 2, METALS[strap])
-                square(cell, x, ty, VIA, VIAS[strap])
-                square(cell, x, ly, VIA, VIAS[strap])
+                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
+                square(cell, x, ly, VIA, VIAS[min(strap, TRACK)])
                 continue
             y = row["edge"] + terminal["local_y"] if a else row["edge"] - terminal["local_y"]
             stack(cell, x, y, terminal["metal"], strap)
