@@ -48,15 +48,15 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 # "inter" for an interdigitated pair. ("feed", net) or ("feed", device, pin) reserves a slot where a net
 # passes from the B row of one strip to the A row of the next.
 STRIPS = [
-    # preamp inputs, tails and loads
-    {"A": {"side": ["xpre.xr1", "xpre.xr2", "xpre.xt1", "xpre.xt2", "xpre.xtd"]},
-     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0),
+    # preamp inputs, tails and loads, and the window tails
+    {"A": {"side": ["xpre.xr1", "xpre.xr2", "xpre.xtd", "xpre.xt1", "xpre.xt2"]},
+     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("feed", "xpre.xtd", 0),
                     ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4",
-                    ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0)]}},
-    # windows, summing diodes, the diode's copies and the preamp's sources
-    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("inter", "xwin.xu1", "xwin.xu2"),
-                    ("inter", "xwin.xl1", "xwin.xl2"), ("feed", "xpre.xt1", 1), ("feed", "xpre.xtd", 0),
-                    "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]},
+                    ("feed", "xwin.xu1", 2), ("feed", "xwin.xl1", 2), "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]}},
+    # window pairs, summing diodes, the diode's copies and the preamp's sources
+    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("feed", "xpre.xtd", 0),
+                    ("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
+                    ("feed", "xwin.xu1", 2), ("feed", "xwin.xl1", 2)]},
      "B": {"side": ["xpre.xs1", "xpre.xsd", "xpre.xs2", "xcmp.xcr", ("feed", "xcmp.xcr", 0), "xwin.xd", "xcmp.xcopy",
                     "xcmp.xcl", ("feed", "xcmp.xcl", 0), "xwin.xdd", "xcmp.xmatcha", "xcmp.xcasa",
                     ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0), "xcmp.xcasb", "xcmp.xmatchb", "xcmp.xref"]}},
@@ -454,11 +454,12 @@ def main():
                 channels[row["strip"]].append({"net": part["feed"], "x": snap(place["x"] + FEED_WIDTH / 2),
                                                "row": row, "feed": "down" if row["name"] == "B" else "up"})
                 continue
-            for (px, py, metal), net in zip(wired[part["cell"]][1], part["nets"]):
+            pads = wired[part["cell"]][1]
+            for index, ((px, py, metal), net) in enumerate(zip(pads, part["nets"])):
                 gx = snap(place["x"] + (place["width"] - px if place["mirror"] else px))
                 terminal = {"net": net, "x": gx, "local_y": py, "metal": metal, "row": row}
                 if net == row["rail"]:
-                    terminal["to_rail"] = True
+                    terminal["to_rail"] = "stub" if index == len(pads) - 1 else "strap"
                 elif net in SPINE:
                     terminal["key"] = (net, -1 if gx < 0 else 1)
                 channels[row["strip"]].append(terminal)
@@ -556,6 +557,10 @@ def main():
                 square(cell, x, ly, VIA, VIAS[min(strap, TRACK)])
                 continue
             y = row["edge"] + terminal["local_y"] if a else row["edge"] - terminal["local_y"]
+            if terminal.get("to_rail") == "stub":
+                ty = row["rail_y"] + 0.5
+                rect(cell, x - WIRE / 2, min(y, ty) - WIRE / 2, x + WIRE / 2, max(y, ty) + WIRE / 2, METAL1)
+                continue
             stack(cell, x, y, terminal["metal"], strap)
             if terminal.get("to_rail"):
                 ty = row["rail_y"] + 0.5
