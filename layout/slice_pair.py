@@ -29,11 +29,12 @@ LABELS = {0: (8, 25), 3: (50, 25)}
 # Wiring grid in um, on the kit's 5 nm grid
 WIRE, VIA, PITCH, PAD = 0.29, 0.19, 0.6, 0.5
 TRACK_PITCH = 1.0
+CRITICAL_SPACE = 0.6
 GAP, AXIS_GAP, FEED_WIDTH = 0.4, 0.5, 1.2
 ACTIVE_Y = 0.6
 SPINE_WIDTH = 1.0
-# Metal indices: straps of A rows on Metal3, of B rows on Metal5, tracks and jogs on Metal4
-ROW_A_STRAP, ROW_B_STRAP, TRACK = 2, 4, 3
+# Metal indices: straps down into a channel on Metal3, straps up on Metal5, tracks on Metal4
+STRAP_DOWN, STRAP_UP, TRACK = 2, 4, 3
 RAIL = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
 # Supply spines at both outer edges join the rails: VSS on Metal5, VDD on Metal3
 SPINE = {"VSS": (1.5, 4), "VDD": (3.0, 2)}
@@ -41,37 +42,44 @@ SPINE = {"VSS": (1.5, 4), "VDD": (3.0, 2)}
 CRITICAL = {"upper_outp", "upper_outn", "POP", "PON", "xlower.iwg", "xupper.iwg", "lower_right", "upper_left"}
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
-# Floorplan, strips from top to bottom
-# Each strip is a top row A and a bottom row B on either side of one channel of tracks. A row holds one kind
-# of device. "center" items sit once on the pair's axis, "side" items are the lower slice's from the axis
-# outward, and the upper slice mirrors them. A tuple is a matched group: "common" for a common centroid,
-# "inter" for an interdigitated pair. ("feed", net) or ("feed", device, pin) reserves a slot where a net
-# passes from the B row of one strip to the A row of the next.
-STRIPS = [
-    # preamp inputs, tails and loads, and the window tails
-    {"A": {"side": ["xpre.xr1", "xpre.xr2", "xpre.xtd", "xpre.xt1", "xpre.xt2"]},
-     "B": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("feed", "xpre.xtd", 0),
-                    ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4",
-                    ("feed", "xwin.xu1", 2), ("feed", "xwin.xl1", 2), "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]}},
-    # window pairs, summing diodes, the diode's copies and the preamp's sources
-    {"A": {"side": [("feed", "xpre.xs1", 0), ("feed", "xpre.xs2", 0), ("feed", "xpre.xtd", 0),
-                    ("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
-                    ("feed", "xwin.xu1", 2), ("feed", "xwin.xl1", 2)]},
-     "B": {"side": ["xpre.xs1", "xpre.xsd", "xpre.xs2", "xcmp.xcr", ("feed", "xcmp.xcr", 0), "xwin.xd", "xcmp.xcopy",
-                    "xcmp.xcl", ("feed", "xcmp.xcl", 0), "xwin.xdd", "xcmp.xmatcha", "xcmp.xcasa",
-                    ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0), "xcmp.xcasb", "xcmp.xmatchb", "xcmp.xref"]}},
-    # comparator and the shared decision latch
-    {"A": {"center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
-                      "xlatch.xrestore_b", "xlatch.xsense_pb"],
-           "side": ["xcmp.xbr", "xcmp.xsr", ("feed", "xcmp.xcr", 0), "xcmp.xsl", "xcmp.xbl", ("feed", "xcmp.xcl", 0),
-                    "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa", "xcmp.xqa", "xcmp.xqb", "xcmp.xpb",
-                    "xcmp.xka", "xcmp.xia", ("feed", "xcmp.xcasa", 0), "xcmp.xtail", "xcmp.xkeep",
-                    ("feed", "xcmp.xcasb", 0), "xcmp.xib", "xcmp.xkb"]},
-     "B": {"center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
-                      ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
-                      "xlatch.xdrive_nb"],
-           "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xsa", "xcmp.xza", "xcmp.xzb",
-                    "xcmp.xsb", "xcmp.xnb", "xcmp.xra", "xcmp.xrb"]}},
+# Floorplan, rows from top to bottom with a channel of tracks between each two
+# A row holds one kind of device, its pads face the channel on its "gate" side ("up" or "down") and its tap
+# rail lies on the far side. Nets listed under "far" take the channel past the rail instead. "center" items
+# sit once on the pair's axis, "side" items are the lower slice's from the axis outward, and the upper slice
+# mirrors them. A tuple is a matched group: "common" for a common centroid, "inter" for an interdigitated
+# pair. ("feed", net) or ("feed", device, pin) reserves a slot where a net crosses the row, and a far net
+# is named the same way, by its name or by a device's pin (0 drain, 1 gate, 2 source).
+ROWS = [
+    # preamp loads and tails
+    {"gate": "down", "side": ["xpre.xr1", "xpre.xr2", "xpre.xtd", "xpre.xt1", "xpre.xt2",
+                              "xwin.xcu", "xwin.xcl", "xwin.xtl", "xwin.xtu"]},
+    # preamp sources
+    {"gate": "down", "far": [("xpre.xsd", 0)],
+     "side": [("feed", "xpre.xr1", 1), ("feed", "xpre.xr2", 1), "xpre.xs1", "xpre.xsd", "xpre.xs2",
+              ("feed", "xpre.xm1", 2), ("feed", "xpre.xm3", 2), ("feed", "xwin.xu1", 2), ("feed", "xwin.xl1", 2)]},
+    # window pairs and preamp inputs, the summing current on the far side
+    {"gate": "up", "far": [("xwin.xd", 0), ("xwin.xdd", 0)],
+     "side": [("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
+              ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4"]},
+    # summing diodes and the diode's copies
+    {"gate": "up", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xref", 1),
+                           ("xcmp.xcasa", 0), ("xcmp.xcasb", 0), "VSS"],
+     "side": ["xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xcmp.xmatcha", "xcmp.xcasa",
+              "xcmp.xcasb", "xcmp.xmatchb", "xcmp.xref"]},
+    # comparator and latch PMOS
+    {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0)],
+     "center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
+                "xlatch.xrestore_b", "xlatch.xsense_pb"],
+     "side": ["xcmp.xbr", "xcmp.xsr", "xcmp.xsl", "xcmp.xbl", ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0),
+              "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa", "xcmp.xqa", "xcmp.xqb", "xcmp.xpb",
+              "xcmp.xka", "xcmp.xia", "xcmp.xtail", "xcmp.xkeep", "xcmp.xib", "xcmp.xkb"]},
+    # comparator and latch NMOS
+    {"gate": "up",
+     "center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
+                ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
+                "xlatch.xdrive_nb"],
+     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xsa", "xcmp.xza", "xcmp.xzb",
+              "xcmp.xsb", "xcmp.xnb", "xcmp.xra", "xcmp.xrb"]},
 ]
 
 
@@ -295,12 +303,15 @@ def device_cell(name, pcell, kind):
     return cell, pads, (width, source_y + WIRE / 2)
 
 
-def stack(cell, x, y, low, high, upright=False):
-    """Vias from metal index low up to high, with a landing pad on each metal between."""
-    across, along = (WIRE, PAD) if upright else (PAD, WIRE)
+def stack(cell, x, y, low, high, upright=1):
+    """Vias from metal index low up to high, with a landing pad on each metal between.
+
+    Landings from metal index upright up stand on end, so a strap of the same metal can pass at the next pad.
+    """
     for metal in range(low, high):
         square(cell, x, y, VIA, VIAS[metal])
         if low < metal + 1 < high:
+            across, along = (WIRE, PAD) if metal + 1 >= upright else (PAD, WIRE)
             rect(cell, x - across / 2, y - along / 2, x + across / 2, y + along / 2, METALS[metal + 1])
         if metal == 0 and metal == low:
             square(cell, x, y, WIRE, METAL1)
@@ -387,6 +398,16 @@ def place_row(center, side, wired):
     return placements
 
 
+def far_nets(items, devices):
+    nets = set()
+    for item in items:
+        if isinstance(item, str):
+            nets.add(item)
+        else:
+            nets.update(devices[f"x{side}.{item[0]}"]["pins"][item[1]] for side in ("lower", "upper"))
+    return nets
+
+
 def main():
     write_lvs_netlist()
 
@@ -400,19 +421,19 @@ def main():
     # split each row into parts, the two slices side by side
     placed = set()
     rows = []
-    for strip in STRIPS:
-        for name in "AB":
-            plan = strip.get(name, {})
-            center = row_parts(plan.get("center", []), "", devices, placed)
-            lower = row_parts(plan.get("side", []), "xlower.", devices, placed)
-            upper = row_parts(plan.get("side", []), "xupper.", devices, placed)
-            rows.append({"strip": len(rows) // 2, "name": name, "center": center, "side": list(zip(lower, upper))})
+    for index, plan in enumerate(ROWS):
+        center = row_parts(plan.get("center", []), "", devices, placed)
+        lower = row_parts(plan.get("side", []), "xlower.", devices, placed)
+        upper = row_parts(plan.get("side", []), "xupper.", devices, placed)
+        rows.append({"index": index, "gate": plan["gate"], "far": far_nets(plan.get("far", []), devices),
+                     "center": center, "side": list(zip(lower, upper))})
     for name in sorted(set(devices) - placed):
         if name.startswith("xupper."):
             continue
         kind = "pmos" if devices[name]["kind"] == "pmos" else "nmos"
-        row = next(row for row in reversed(rows) if row_kind(row["center"] + [p for pair in row["side"] for p in pair]) == kind)
-        print(f"  {name} is in no placement list and goes to the end of strip {row['strip']} row {row['name']}")
+        row = next(row for row in reversed(rows)
+                   if row_kind(row["center"] + [part for pair in row["side"] for part in pair]) == kind)
+        print(f"  {name} is in no placement list and goes to the end of row {row['index']}")
         if name.startswith("xlower."):
             mate = "xupper." + name[len("xlower."):]
             row["side"] += list(zip(parts_of(name, devices[name], 1), parts_of(mate, devices[mate], 1)))
@@ -422,6 +443,9 @@ def main():
         row["parts"] = row["center"] + [part for pair in row["side"] for part in pair]
         row["kind"] = row_kind(row["parts"])
         row["rail"] = RAIL[row["kind"]]
+        # channel indices: channel i lies below row i
+        near, far = (row["index"], row["index"] - 1) if row["gate"] == "down" else (row["index"] - 1, row["index"])
+        row["near"], row["away"] = near, far
 
     # generate one PCell for each size
     specs = {}
@@ -445,14 +469,21 @@ def main():
     print(f"placed {sum(len(row['placements']) for row in rows)} parts in {len(rows)} rows, {2 * edge:.1f} um wide")
 
     # collect the terminals of each channel
-    strips = len(STRIPS)
-    channels = [[] for _ in range(strips)]
+    channels = [[] for _ in range(len(rows) - 1)]
+
+    def channel(row, index, terminal):
+        if not 0 <= index < len(channels):
+            sys.exit(f"row {row['index']}: {terminal['net']} has no channel on that side")
+        terminal["down"] = index == row["index"]
+        channels[index].append(terminal)
+
     for row in rows:
         for place in row["placements"]:
             part = place["part"]
             if "feed" in part:
-                channels[row["strip"]].append({"net": part["feed"], "x": snap(place["x"] + FEED_WIDTH / 2),
-                                               "row": row, "feed": "down" if row["name"] == "B" else "up"})
+                x = snap(place["x"] + FEED_WIDTH / 2)
+                for index in (row["index"] - 1, row["index"]):
+                    channel(row, index, {"net": part["feed"], "x": x, "row": row, "feed": True})
                 continue
             pads = wired[part["cell"]][1]
             for index, ((px, py, metal), net) in enumerate(zip(pads, part["nets"])):
@@ -460,16 +491,16 @@ def main():
                 terminal = {"net": net, "x": gx, "local_y": py, "metal": metal, "row": row}
                 if net == row["rail"]:
                     terminal["to_rail"] = "stub" if index == len(pads) - 1 else "strap"
-                elif net in SPINE:
+                    row.setdefault("rail_terminals", []).append(terminal)
+                    continue
+                if net in SPINE:
                     terminal["key"] = (net, -1 if gx < 0 else 1)
-                channels[row["strip"]].append(terminal)
+                channel(row, row["away"] if net in row["far"] else row["near"], terminal)
 
     # pack the tracks of each channel, supplies of the wrong kind running out to their spine
-    for channel in channels:
+    for terminals in channels:
         spans = {}
-        for terminal in channel:
-            if terminal.get("to_rail"):
-                continue
+        for terminal in terminals:
             key = terminal.setdefault("key", terminal["net"])
             low, high = spans.get(key, (terminal["x"], terminal["x"]))
             spans[key] = (min(low, terminal["x"]), max(high, terminal["x"]))
@@ -478,51 +509,42 @@ def main():
                 reach = key[1] * (edge + SPINE[key[0]][0])
                 spans[key] = (min(spans[key][0], reach), max(spans[key][1], reach))
         pull = dict.fromkeys(spans, 0)
-        for terminal in channel:
-            if not terminal.get("to_rail"):
-                pull[terminal["key"]] += 1 if terminal["row"]["name"] == "A" else -1
+        for terminal in terminals:
+            pull[terminal["key"]] += 1 if terminal["down"] else -1
         pull = {key: value * (10 if key in CRITICAL else 1) for key, value in pull.items()}
         tracks, count = assign_tracks(spans, pull)
-        channel.append({"spans": spans, "tracks": tracks, "count": count})
+        terminals.append({"spans": spans, "tracks": tracks, "count": count})
 
-    # pair the feeds of each gap and pack their jogs
-    gaps = []
-    for index in range(strips - 1):
-        down = {t["net"]: t["x"] for t in channels[index][:-1] if t.get("feed") == "down"}
-        up = {t["net"]: t["x"] for t in channels[index + 1][:-1] if t.get("feed") == "up"}
-        if set(down) != set(up):
-            sys.exit(f"feeds below strip {index} unpaired: {' '.join(sorted(set(down) ^ set(up)))}")
-        spans = {net: (min(down[net], up[net]), max(down[net], up[net])) for net in down}
-        lanes, count = assign_tracks(spans)
-        gaps.append({"spans": spans, "lanes": lanes, "count": count})
-
-    # stack the strips from the top down, each row's tap rail on its far side
-    # The rails sit away from the channel, so the straps of nets that cross the channel stay short.
+    # stack rows and channels from the top down, each row's tap rail on its far side
+    # The rails sit away from the gate side, so most straps cross no rail.
     y = 0.0
-    for index in range(strips):
-        row_a, row_b = rows[2 * index], rows[2 * index + 1]
-        info = channels[index][-1]
-        row_a["rail_y"] = y - 1.0
-        row_a["top"] = row_a["rail_y"] - (1.4 if row_a["kind"] == "pmos" else 0.6)
-        row_a["edge"] = row_a["top"] - row_a["height"]
-        first = row_a["edge"] - 0.8
-        info["y"] = {key: first - track * TRACK_PITCH for key, track in info["tracks"].items()}
-        last = first - max(info["count"] - 1, 0) * TRACK_PITCH
-        row_b["edge"] = last - 0.8
-        row_b["top"] = row_b["edge"] - row_b["height"]
-        row_b["rail_y"] = row_b["top"] - (1.4 if row_b["kind"] == "pmos" else 0.6) - 1.0
-        y = row_b["rail_y"]
-        if index < strips - 1:
-            gap = gaps[index]
-            gap["y"] = {net: y - 0.8 - lane * TRACK_PITCH for net, lane in gap["lanes"].items()}
-            y -= max(1.6, 0.8 + gap["count"] * TRACK_PITCH + 0.6)
-    print(f"{strips} strips, channels of {', '.join(str(c[-1]['count']) for c in channels)} tracks")
+    for index, row in enumerate(rows):
+        space = 1.4 if row["kind"] == "pmos" else 0.6
+        if row["gate"] == "down":
+            row["rail_y"] = y - 1.0
+            row["edge"] = row["rail_y"] - space - row["height"]
+            y = row["edge"]
+        else:
+            row["edge"] = y
+            row["rail_y"] = y - row["height"] - space - 1.0
+            y = row["rail_y"]
+        if index < len(channels):
+            info = channels[index][-1]
+            # critical tracks keep an extra space to their neighbours, because coupling between tracks dominates
+            quiet = [any(info["tracks"][key] == track for key in CRITICAL if key in info["tracks"])
+                     for track in range(info["count"])]
+            levels = [y - 0.8]
+            for track in range(1, info["count"]):
+                levels.append(levels[-1] - TRACK_PITCH - (CRITICAL_SPACE if quiet[track] or quiet[track - 1] else 0))
+            info["y"] = {key: levels[track] for key, track in info["tracks"].items()}
+            y = levels[-1] - 0.8
+    print(f"{len(rows)} rows, channels of {', '.join(str(c[-1]['count']) for c in channels)} tracks")
 
     # draw parts, taps and wells
     cell = gdstk.Cell("slice_pair")
     reach = edge + max(offset for offset, _ in SPINE.values()) + 0.6
     for row in rows:
-        a = row["name"] == "A"
+        down = row["gate"] == "down"
         for place in row["placements"]:
             if "cell" not in place["part"]:
                 continue
@@ -530,44 +552,46 @@ def main():
             origin = (place["x"] + (place["width"] if place["mirror"] else 0), row["edge"])
             rotation = 3.141592653589793 if place["mirror"] else 0
             cell.add(gdstk.Reference(device, (snap(origin[0]), snap(origin[1])), rotation=rotation,
-                                     x_reflection=(a == place["mirror"])))
+                                     x_reflection=(down == place["mirror"])))
         pmos = row["kind"] == "pmos"
         tap_rail(cell, -reach, reach, row["rail_y"], "ntap" if pmos else "ptap")
         if pmos:
-            low, high = (row["edge"] - 0.5, row["rail_y"] + 1.24) if a else (row["rail_y"] - 0.24, row["edge"] + 0.5)
+            low, high = (row["edge"] - 0.5, row["rail_y"] + 1.24) if down else (row["rail_y"] - 0.24, row["edge"] + 0.5)
             rect(cell, -reach - 0.24, low, reach + 0.24, high, NWELL)
 
+    def pad_y(terminal):
+        row = terminal["row"]
+        return row["edge"] + terminal["local_y"] if row["gate"] == "down" else row["edge"] - terminal["local_y"]
+
+    # tie supply pads to the rail on the far side, a source bar straight down or up in Metal1
+    for row in rows:
+        strap = STRAP_UP if row["gate"] == "down" else STRAP_DOWN
+        rail = row["rail_y"] + 0.5
+        for terminal in row.get("rail_terminals", []):
+            x, y = terminal["x"], pad_y(terminal)
+            if terminal["to_rail"] == "stub":
+                rect(cell, x - WIRE / 2, min(y, rail) - WIRE / 2, x + WIRE / 2, max(y, rail) + WIRE / 2, METAL1)
+                continue
+            stack(cell, x, y, terminal["metal"], strap, upright=2)
+            stack(cell, x, rail, 0, strap, upright=1)
+            rect(cell, x - WIRE / 2, min(y, rail) - WIRE / 2, x + WIRE / 2, max(y, rail) + WIRE / 2, METALS[strap])
+
     # draw straps, feeds and tracks
-    for index, channel in enumerate(channels):
-        info = channel[-1]
-        for terminal in channel[:-1]:
+    for terminals in channels:
+        info = terminals[-1]
+        for terminal in terminals[:-1]:
             row, x = terminal["row"], terminal["x"]
-            a = row["name"] == "A"
-            strap = ROW_A_STRAP if a else ROW_B_STRAP
-            if terminal.get("feed") == "down":
-                ty, ly = info["y"][terminal["net"]], gaps[index]["y"][terminal["net"]]
-                rect(cell, x - WIRE / 2, ly - WIRE / 2, x + WIRE / 2, ty + WIRE / 2, METALS[strap])
-                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
-                square(cell, x, ly, VIA, VIAS[min(strap, TRACK)])
-                continue
-            if terminal.get("feed") == "up":
-                ty, ly = info["y"][terminal["net"]], gaps[index - 1]["y"][terminal["net"]]
-                rect(cell, x - WIRE / 2, ty - WIRE / 2, x + WIRE / 2, ly + WIRE / 2, METALS[strap])
-                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
-                square(cell, x, ly, VIA, VIAS[min(strap, TRACK)])
-                continue
-            y = row["edge"] + terminal["local_y"] if a else row["edge"] - terminal["local_y"]
-            if terminal.get("to_rail") == "stub":
-                ty = row["rail_y"] + 0.5
-                rect(cell, x - WIRE / 2, min(y, ty) - WIRE / 2, x + WIRE / 2, max(y, ty) + WIRE / 2, METAL1)
-                continue
-            stack(cell, x, y, terminal["metal"], strap)
-            if terminal.get("to_rail"):
-                ty = row["rail_y"] + 0.5
-                stack(cell, x, ty, 0, strap, upright=True)
+            strap = STRAP_DOWN if terminal["down"] else STRAP_UP
+            ty = info["y"][terminal["key"]]
+            if terminal.get("feed"):
+                # a feed changes metal halfway across its row
+                y = row["edge"] + (row["height"] / 2 if row["gate"] == "down" else -row["height"] / 2)
+                if not terminal["down"]:
+                    stack(cell, x, y, STRAP_DOWN, STRAP_UP, upright=1)
             else:
-                ty = info["y"][terminal["key"]]
-                square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
+                y = pad_y(terminal)
+                stack(cell, x, y, terminal["metal"], strap, upright=2)
+            square(cell, x, ty, VIA, VIAS[min(strap, TRACK)])
             rect(cell, x - WIRE / 2, min(y, ty) - WIRE / 2, x + WIRE / 2, max(y, ty) + WIRE / 2, METALS[strap])
         for key, (x0, x1) in info["spans"].items():
             ty = info["y"][key]
@@ -575,10 +599,6 @@ def main():
             if isinstance(key, tuple):
                 offset, metal = SPINE[key[0]]
                 square(cell, key[1] * (edge + offset), ty, VIA, VIAS[min(metal, TRACK)])
-    for gap in gaps:
-        for net, (x0, x1) in gap["spans"].items():
-            ly = gap["y"][net]
-            rect(cell, x0 - PITCH / 2, ly - WIRE / 2, x1 + PITCH / 2, ly + WIRE / 2, METALS[TRACK])
 
     # join the rails with a spine for each supply at both edges
     for net, (offset, metal) in SPINE.items():
@@ -589,7 +609,7 @@ def main():
             rect(cell, x - SPINE_WIDTH / 2, min(everything) - 0.5, x + SPINE_WIDTH / 2, max(everything) + 0.5,
                  METALS[metal])
             for rail_y in rails:
-                stack(cell, x, rail_y, 0, metal, upright=True)
+                stack(cell, x, rail_y, 0, metal, upright=1)
 
     # label the ports, on a track or on a rail
     for port in top["ports"]:
@@ -597,7 +617,7 @@ def main():
             row = next(row for row in rows if row["rail"] == port)
             spot, layer = (-edge, row["rail_y"] + 0.5), LABELS[0]
         else:
-            index, info = next((i, c[-1]) for i, c in enumerate(channels) if port in c[-1]["spans"])
+            info = next(terminals[-1] for terminals in channels if port in terminals[-1]["spans"])
             spot, layer = (info["spans"][port][0], info["y"][port]), LABELS[TRACK]
         cell.add(gdstk.Label(port, (snap(spot[0]), snap(spot[1])), layer=layer[0], texttype=layer[1]))
 
