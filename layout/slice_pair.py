@@ -62,24 +62,23 @@ ROWS = [
      "side": [("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
               ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4"]},
     # summing diodes and the diode's copies
-    {"gate": "up", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xref", 1),
-                           ("xcmp.xcasa", 0), ("xcmp.xcasb", 0), "VSS"],
-     "side": ["xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xcmp.xmatcha", "xcmp.xcasa",
-              "xcmp.xcasb", "xcmp.xmatchb", "xcmp.xref"]},
-    # comparator and latch PMOS
-    {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0)],
+    {"gate": "up", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xref", 1)],
+     "side": ["xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xcmp.xmatcha", "xcmp.xmatchb", "xcmp.xref"]},
+    # comparator and latch PMOS, the copies and the first stage's inner nodes on the far side
+    {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xia", 2),
+                             ("xcmp.xia", 0), ("xcmp.xib", 0), "CMP", "VSS", "IL", "IR"],
      "center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
                 "xlatch.xrestore_b", "xlatch.xsense_pb"],
-     "side": ["xcmp.xbr", "xcmp.xsr", "xcmp.xsl", "xcmp.xbl", ("feed", "xcmp.xcasa", 0), ("feed", "xcmp.xcasb", 0),
-              "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa", "xcmp.xqa", "xcmp.xqb", "xcmp.xpb",
-              "xcmp.xka", "xcmp.xia", "xcmp.xtail", "xcmp.xkeep", "xcmp.xib", "xcmp.xkb"]},
+     "side": ["xcmp.xbr", "xcmp.xsr", "xcmp.xsl", "xcmp.xbl", "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa",
+              "xcmp.xqa", "xcmp.xqb", "xcmp.xpb", "xcmp.xcasa", "xcmp.xia", "xcmp.xka", "xcmp.xtail", "xcmp.xkeep",
+              "xcmp.xkb", "xcmp.xib", "xcmp.xcasb"]},
     # comparator and latch NMOS
     {"gate": "up",
      "center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
                 ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
                 "xlatch.xdrive_nb"],
-     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xsa", "xcmp.xza", "xcmp.xzb",
-              "xcmp.xsb", "xcmp.xnb", "xcmp.xra", "xcmp.xrb"]},
+     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xnb", "xcmp.xsa", "xcmp.xza", "xcmp.xra",
+              "xcmp.xrb", "xcmp.xzb", "xcmp.xsb"]},
 ]
 
 
@@ -298,8 +297,9 @@ def device_cell(name, pcell, kind):
         rect(cell, x0, y1 - 0.1, x0 + 0.16, source_y, METAL1)
     rect(cell, 0, source_y - WIRE / 2, width, source_y + WIRE / 2, METAL1)
 
-    pads = [(snap(width / 2 + (k - 1) * PITCH), snap(y), metal) for k, (y, metal) in
-            enumerate([(low - 0.38, 0), (drain_y, 1), (source_y, 0)])]
+    # the source pad sits between gate and drain, so the gate and drain straps do not run side by side
+    pads = [(snap(width / 2 + offset * PITCH), snap(y), metal) for offset, (y, metal) in
+            zip((1, -1, 0), [(low - 0.38, 0), (drain_y, 1), (source_y, 0)])]
     return cell, pads, (width, source_y + WIRE / 2)
 
 
