@@ -40,6 +40,9 @@ RAIL = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
 SPINE = {"VSS": (1.5, 4), "VDD": (3.0, 2)}
 # Nets whose tracks go nearest their rows
 CRITICAL = {"upper_outp", "upper_outn", "POP", "PON", "xlower.iwg", "xupper.iwg", "lower_right", "upper_left"}
+# Differential nets of the comparator, drawn alike
+MATCHED = [("xcmp.da", "xcmp.db"), ("xcmp.xa", "xcmp.xb"), ("xcmp.ea", "xcmp.eb"), ("xcmp.ca", "xcmp.cb"),
+           ("xcmp.sa", "xcmp.sb"), ("xcmp.cl", "xcmp.cr")]
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
 # Floorplan, rows from top to bottom with a channel of tracks between each two
@@ -61,24 +64,25 @@ ROWS = [
     {"gate": "up", "far": [("xwin.xd", 0), ("xwin.xdd", 0)],
      "side": [("inter", "xwin.xu1", "xwin.xu2"), ("inter", "xwin.xl1", "xwin.xl2"),
               ("common", "xpre.xm1", "xpre.xm2", "xpre.xm3", "xpre.xm4"), "xpre.xn1", "xpre.xn4"]},
-    # summing diodes and the diode's copies
+    # summing diodes, the comparator's copy beside its diode and Iref beside the copy
     {"gate": "up", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xref", 1)],
-     "side": ["xcmp.xcr", "xwin.xd", "xcmp.xcopy", "xcmp.xcl", "xwin.xdd", "xcmp.xmatcha", "xcmp.xmatchb", "xcmp.xref"]},
+     "side": ["xcmp.xcr", "xcmp.xcl", "xwin.xd", "xcmp.xcopy", "xcmp.xref", "xcmp.xmatcha", "xcmp.xmatchb",
+              "xwin.xdd"]},
     # comparator and latch PMOS, the copies and the first stage's inner nodes on the far side
     {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xia", 2),
                              ("xcmp.xia", 0), ("xcmp.xib", 0), "CMP", "VSS", "IL", "IR"],
      "center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
                 "xlatch.xrestore_b", "xlatch.xsense_pb"],
      "side": ["xcmp.xbr", "xcmp.xsr", "xcmp.xsl", "xcmp.xbl", "xcmp.xbp2", "xcmp.xbp1", "xcmp.xdp", "xcmp.xpa",
-              "xcmp.xqa", "xcmp.xqb", "xcmp.xpb", "xcmp.xcasa", "xcmp.xia", "xcmp.xka", "xcmp.xtail", "xcmp.xkeep",
-              "xcmp.xkb", "xcmp.xib", "xcmp.xcasb"]},
+              "xcmp.xqa", "xcmp.xqb", "xcmp.xpb", "xcmp.xcasa", "xcmp.xka", "xcmp.xia", "xcmp.xtail", "xcmp.xkeep",
+              "xcmp.xib", "xcmp.xkb", "xcmp.xcasb"]},
     # comparator and latch NMOS
     {"gate": "up",
      "center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
                 ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
                 "xlatch.xdrive_nb"],
-     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xnb", "xcmp.xsa", "xcmp.xza", "xcmp.xra",
-              "xcmp.xrb", "xcmp.xzb", "xcmp.xsb"]},
+     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", ("space", 7.5), "xcmp.xna", "xcmp.xnb", ("space", 4.2),
+              "xcmp.xsa", "xcmp.xza", "xcmp.xra", "xcmp.xrb", "xcmp.xzb", "xcmp.xsb"]},
 ]
 
 
@@ -175,6 +179,9 @@ def group_parts(kind, names, devices):
 def row_parts(items, prefix, devices, placed):
     parts = []
     for item in items:
+        if isinstance(item, tuple) and item[0] == "space":
+            parts.append({"device": None, "space": item[1], "kind": "space", "nets": []})
+            continue
         if isinstance(item, tuple) and item[0] == "feed":
             net = devices[prefix + item[1]]["pins"][item[2]] if len(item) == 3 else item[1]
             parts.append({"device": None, "feed": net, "kind": "feed", "nets": [net]})
@@ -381,6 +388,8 @@ def row_kind(parts):
 def place_row(center, side, wired):
     """Centre parts about x = 0, the lower slice's parts leftward from them and their mirror images rightward."""
     def width(part):
+        if "space" in part:
+            return part["space"]
         return FEED_WIDTH if "feed" in part else wired[part["cell"]][2][0]
 
     placements = []
@@ -480,6 +489,8 @@ def main():
     for row in rows:
         for place in row["placements"]:
             part = place["part"]
+            if "space" in part:
+                continue
             if "feed" in part:
                 x = snap(place["x"] + FEED_WIDTH / 2)
                 for index in (row["index"] - 1, row["index"]):
@@ -512,7 +523,21 @@ def main():
         for terminal in terminals:
             pull[terminal["key"]] += 1 if terminal["down"] else -1
         pull = {key: value * (10 if key in CRITICAL else 1) for key, value in pull.items()}
-        tracks, count = assign_tracks(spans, pull)
+
+        # give the two nets of a matched pair one track where their spans leave room, so their straps match
+        joined = {}
+        for side in ("xlower.", "xupper."):
+            for first, second in MATCHED:
+                a, b = side + first, side + second
+                if a in spans and b in spans:
+                    (a0, a1), (b0, b1) = spans[a], spans[b]
+                    if a1 + PITCH + WIRE < b0 or b1 + PITCH + WIRE < a0:
+                        joined[(a, b)] = (min(a0, b0), max(a1, b1))
+        packed = {key: span for key, span in spans.items() if not any(key in pair for pair in joined)} | joined
+        weights = {key: pull[key] if key in pull else pull[key[0]] + pull[key[1]] for key in packed}
+        tracks, count = assign_tracks(packed, weights)
+        for pair in joined:
+            tracks.update(dict.fromkeys(pair, tracks.pop(pair)))
         terminals.append({"spans": spans, "tracks": tracks, "count": count})
 
     # stack rows and channels from the top down, each row's tap rail on its far side
