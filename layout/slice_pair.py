@@ -69,7 +69,7 @@ ROWS = [
      "side": ["xcmp.xcr", "xcmp.xcl", "xwin.xd", "xcmp.xcopy", "xcmp.xref", "xcmp.xmatcha", "xcmp.xmatchb",
               "xwin.xdd"]},
     # comparator and latch PMOS, the copies and the first stage's inner nodes on the far side
-    {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0), ("xcmp.xia", 2),
+    {"gate": "down", "far": [("xcmp.xcr", 0), ("xcmp.xcl", 0), ("xcmp.xcopy", 0), ("xcmp.xref", 0),
                              ("xcmp.xia", 0), ("xcmp.xib", 0), "CMP", "VSS", "IL", "IR"],
      "center": ["xlatch.xsense_pa", "xlatch.xrestore_a", "xlatch.xdrive_pa", "xlatch.xdrive_pb",
                 "xlatch.xrestore_b", "xlatch.xsense_pb"],
@@ -355,8 +355,10 @@ def assign_tracks(spans, pull=None):
     for net in sorted(spans, key=lambda key: (-abs(pull[key]), spans[key], str(key))):
         x0, x1 = spans[net]
         side = upper if pull[net] >= 0 else lower
-        track = next((track for track in side if all(b + PITCH + WIRE < x0 or x1 + PITCH + WIRE < a
-                                                     for a, b in track.values())), None)
+        other = lower if side is upper else upper
+        fits = [track for track in side + other[::-1] if all(b + PITCH + WIRE < x0 or x1 + PITCH + WIRE < a
+                                                             for a, b in track.values())]
+        track = fits[0] if fits and (abs(pull[net]) < 2 or fits[0] in side) else None
         if track is None:
             track = {}
             side.append(track)
