@@ -98,11 +98,49 @@ The settle, offset and power table (DR12) reads as follows at typ. The preamp ne
 
 ## The drawn slice pair
 
-layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every device with its netlist size from the kit's PCells, and places the PMOS devices in one row and the NMOS devices and resistors in another, with one Metal4 track a net in the channel between them. The preamp inputs form a common-centroid group with end dummies, the window pairs and the latch's cross pair are interdigitated, and the upper slice mirrors the lower one about the latch. The estimated wire loads are left out of the drawing, and the script writes the schematic that LVS compares (build/lvs/slice_pair.sp) without them.
+layout/slice_pair.py reads netlist/slice_pair.sp and its blocks and draws every device with its netlist size from the kit's PCells. The pair is drawn in six rows, stacked from top to bottom with a channel of Metal4 tracks between each two rows:
+
+| Row | Devices | Pads face |
+|---|---|---|
+| 0 | preamp loads and tails, window tails | channel 0 |
+| 1 | preamp sources | channel 1, the source gate line up to channel 0 |
+| 2 | window pairs, preamp inputs and Miller devices | channel 1, the summing and dump currents down to channel 2 |
+| 3 | summing and dump diodes, comparator copy, Iref copy and their drain dummies | channel 2, the copies' drains down to channel 3 |
+| 4 | comparator and latch PMOS | channel 4, the copies and the first stage's inner nodes up to channel 3 |
+| 5 | comparator and latch NMOS, comparator loads | channel 4 |
+
+Each row holds one kind of device and has its tap rail on the side away from the pads. A net that must cross a row without a pad there takes a feed slot. The lower slice is placed from the pair's axis outward and the upper slice mirrors it, so neighbouring pairs tile, and the decision latch sits on the axis. The preamp inputs form a common-centroid group with end dummies, the window pairs and the latch's cross pair are interdigitated, and the comparator copy sits beside its diode with Iref beside the copy. The comparator's two halves are drawn alike, and each differential pair of its nets shares one track where the spans allow. Supplies reach the rails in Metal1 from the source bars and join at two spines on each edge (VSS on Metal5, VDD on Metal3). The estimated wire loads are left out of the drawing, and the script writes the schematic that LVS compares (build/lvs/slice_pair.sp) without them. A device that no row lists is placed at the end of the last row of its kind, so a device added to a netlist is drawn before it is given a place.
+
+The extraction of the drawing (`signoff extract signoff/slice_pair.toml`) gives the wiring below. The pair measures 167 by 107 um (17,787 um2).
+
+| Net | Wiring (fF) | Estimate or goal (fF) |
+|---|---|---|
+| upper preamp outputs (upper_outp, upper_outn) | 26.5, 23.6 | 20 |
+| lower preamp outputs (POP, PON) | 21.8, 20.8 | 20 |
+| IWG of each slice | 14.2, 14.3 | 12 |
+| latch inputs (lower_right, upper_left) | 8.0, 8.8 | 8 |
+| second-stage outputs of the comparator (oa, ob) | 8.8 to 10.3 | none |
+| first-stage nodes of the comparator (da, db) | 3.6 to 4.3 | none |
+| hold rails (HOLDP, HOLDN) | 31.1, 29.1 | none |
+| all wiring | 644 | 600 |
+
+With the eight pairs extracted, the codes bench at slow_cold reads 5 wrong codes in 18 conversions. Codes 5, 7, 13 and 15 read one low, which is the symptom of a low bit that reaches the output register after OCK, so the converter keeps the schematic pair until the comparator's inner nodes are lighter or the register has more margin.
 
 **Minimum Metal1 area.** The shrunk latch devices (0.25 and 0.3 um wide) left drain landings of 0.084 um2, under the 0.09 um2 rule. Each drain landing is now 0.32 by 0.29 um.
 
-**Wiring of the first drawing.** The long rows put 76 fF on each preamp output (8 fF estimated), about 55 fF on each hold rail, 47 fF on each IWG and 28 fF on each latch node, 1.33 pF in all. With the eight pairs extracted, the comparators flagged 1.9 ns after the sampling edge at slow_cold and the codes bench read no valid row. Wider track spacing cut the coupling from HOLDN to the upper preamp output from 34 to 14 fF. The pair needs a compact two-dimensional placement before the converter can use it, so the converter still simulates the schematic with its estimated wire loads.
+**Wiring of the first drawing.** The long rows put 76 fF on each preamp output (8 fF estimated), about 55 fF on each hold rail, 47 fF on each IWG and 28 fF on each latch node, 1.33 pF in all. With the eight pairs extracted, the comparators flagged 1.9 ns after the sampling edge at slow_cold and the codes bench read no valid row. Wider track spacing cut the coupling from HOLDN to the upper preamp output from 34 to 14 fF.
+
+**Straps across a channel.** In three strips of two rows, each net with pads on both sides of a channel paid the whole channel height for every pad on the far side, and the tap rails between rows and channel added 2.4 to 3.2 um to each strap. The rails now lie on the far side of each row, the tracks of the named nets are taken next to the row that holds most of their pads, with 0.6 um more space to their neighbours, and a row may send a net to the channel on its other side. A narrower track pitch (0.7 or 0.8 um) and swapping the strap metals moved the named nets by 3 fF at most.
+
+**Straps side by side.** A device's gate, drain and source straps ran 0.31 um apart over the whole channel, which put 5.7 fF between the comparator's second-stage outputs and 3.4 fF between a latch node and FLAG_B. The drain bar now lies next to the gate and the source pad sits between gate and drain, so the gate and drain straps are 1.2 um apart.
+
+**A net in two channels.** The first strip layout left the lower preamp's sources on a channel that POP did not reach, and LVS reported POP and PON each short of a PMOS drain. The comparator's CMP line split the same way when the first stage moved. Every net with pads in two channels now has a feed or is sent to the far side of its row.
+
+**Packing the tracks.** Letting every net take any free track cut channel 4 from 10 to 9 tracks but put FLAG_B beside a latch node, which raised the node from 10.0 to 11.7 fF. The critical nets keep the tracks on their own side, and only nets with a weak pull take a free track across the channel.
+
+**Metal2 landings on end.** Via landings stood on end so that a strap of the same metal can pass at the next pad. On Metal2 they came within 0.21 um of the drain bar of small devices (M2.b), so Metal2 landings at pads lie flat and only those at rails stand on end.
+
+**Comparator offset from the wiring.** The comparator nodes carry no estimated wire load in the schematic. With 13 to 16 fF on the second-stage outputs and 6 to 8 fF on the integrating nodes of the first stage the converter read 0 or 8 for every input at slow_cold, and when those integrating nodes differed by 1.8 fF it read 10 for every input, the OR of the rows. With the comparator nodes' wiring taken out of the extracted netlist the codes bench read no wrong code, while taking out the wiring of CMP, CMP_B, DEC, DEC_B and the hold rails left 13 wrong codes. The comparator's halves are now drawn alike and its first stage sits beside its loads.
 
 ## Attempts at missed limits, continued
 
@@ -118,3 +156,4 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks, draws every dev
 **pair_decision.**
 3. Revised slice: 1.99 ns at slow_cold and slow_hot, because the wrong slice wins. Preamp 9 is still recovering from its 590 mV overdrive at the sampling edge (its output crosses zero about 0.1 ns after the edge at typ), so the upper slice's window current rises late. A lone winner's row rises 1.8 ns after the edge at slow_cold.
 4. The extracted pair: 1.99 ns at slow_cold and slow_hot.
+5. The six-row drawing, extracted: 1.99 ns at slow_cold.
