@@ -43,6 +43,9 @@ CRITICAL = {"upper_outp", "upper_outn", "POP", "PON", "xlower.iwg", "xupper.iwg"
 # Differential nets of the comparator, drawn alike
 MATCHED = [("xcmp.da", "xcmp.db"), ("xcmp.xa", "xcmp.xb"), ("xcmp.ea", "xcmp.eb"), ("xcmp.ca", "xcmp.cb"),
            ("xcmp.sa", "xcmp.sb"), ("xcmp.cl", "xcmp.cr")]
+# Nets of the two slices whose decisions race each other, drawn alike
+MIRRORED = [("xlatch.sense_a", "xlatch.sense_b"), ("WR0", "WL1"), ("lower_flag", "upper_flag"),
+            ("xlower.flag_b", "xupper.flag_b"), ("xlower.xcmp.oa", "xupper.xcmp.oa"), ("xlower.xcmp.ob", "xupper.xcmp.ob")]
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 
 # Floorplan, rows from top to bottom with a channel of tracks between each two
@@ -81,7 +84,7 @@ ROWS = [
      "center": ["xlatch.xdrive_na", "xlatch.xsense_na", "xlatch.xreset_a",
                 ("inter", "xlatch.xcross_a", "xlatch.xcross_b"), "xlatch.xreset_b", "xlatch.xsense_nb",
                 "xlatch.xdrive_nb"],
-     "side": ["xcmp.xbn2", "xcmp.xbn1", "xcmp.xdn", ("space", 7.5), "xcmp.xna", "xcmp.xnb", ("space", 4.2),
+     "side": ["xcmp.xbn2", ("space", 7.5), "xcmp.xbn1", "xcmp.xdn", "xcmp.xna", "xcmp.xnb", ("space", 4.2),
               "xcmp.xsa", "xcmp.xza", "xcmp.xra", "xcmp.xrb", "xcmp.xzb", "xcmp.xsb"]},
 ]
 
@@ -338,33 +341,29 @@ def tap_rail(cell, x0, x1, y0, kind):
     rect(cell, x0 + 0.03, y0 + 0.03, x1 - 0.03, y0 + 0.97, METAL1)
 
 
-def assign_tracks(spans, pull=None):
-    """Pack spans that do not overlap onto shared tracks, the first track on top.
+def assign_tracks(spans, pull):
+    """Pack nets whose spans do not overlap onto shared tracks, the first track on top.
 
-    Without a pull this is left-edge packing. With one, the nets that pull hardest take the tracks nearest their
-    row, upward for a positive pull and downward for a negative one, so their straps stay short.
+    Each net has a list of spans. The nets that pull hardest take the tracks nearest their row, upward for a
+    positive pull and downward for a negative one, so their straps stay short.
     """
-    if pull is None:
-        ends, tracks = [], {}
-        for net, (x0, x1) in sorted(spans.items(), key=lambda item: (item[1], str(item[0]))):
-            index = next((n for n, end in enumerate(ends) if end + PITCH + WIRE < x0), len(ends))
-            ends[index:index + 1] = [x1]
-            tracks[net] = index
-        return tracks, len(ends)
+    def clear(track, spans):
+        return all(b + PITCH + WIRE < x0 or x1 + PITCH + WIRE < a for x0, x1 in spans for a, b in track)
+
     upper, lower = [], []
-    for net in sorted(spans, key=lambda key: (-abs(pull[key]), spans[key], str(key))):
-        x0, x1 = spans[net]
+    where = {}
+    for net in sorted(spans, key=lambda key: (-abs(pull[key]), min(spans[key]), str(key))):
         side = upper if pull[net] >= 0 else lower
         other = lower if side is upper else upper
-        fits = [track for track in side + other[::-1] if all(b + PITCH + WIRE < x0 or x1 + PITCH + WIRE < a
-                                                             for a, b in track.values())]
+        fits = [track for track in side + other[::-1] if clear(track, spans[net])]
         track = fits[0] if fits and (abs(pull[net]) < 2 or fits[0] in side) else None
         if track is None:
-            track = {}
+            track = []
             side.append(track)
-        track[net] = (x0, x1)
+        track += spans[net]
+        where[net] = track
     order = upper + lower[::-1]
-    return {net: index for index, track in enumerate(order) for net in track}, len(order)
+    return {net: next(index for index, track in enumerate(order) if track is where[net]) for net in spans}, len(order)
 
 
 def write_lvs_netlist():
@@ -526,20 +525,29 @@ def main():
             pull[terminal["key"]] += 1 if terminal["down"] else -1
         pull = {key: value * (10 if key in CRITICAL else 1) for key, value in pull.items()}
 
-        # give the two nets of a matched pair one track where their spans leave room, so their straps match
-        joined = {}
+        # give the two nets of a matched pair one track where their spans leave room, so their straps match,
+        # and then the racing nets of the two slices one track each
+        groups = {key: [key] for key in spans}
+
+        def join(first, second):
+            apart = all(a1 + PITCH + WIRE < b0 or b1 + PITCH + WIRE < a0
+                        for a0, a1 in map(spans.get, first) for b0, b1 in map(spans.get, second))
+            if first is not second and apart:
+                first += second
+                for key in second:
+                    groups[key] = first
+
         for side in ("xlower.", "xupper."):
             for first, second in MATCHED:
-                a, b = side + first, side + second
-                if a in spans and b in spans:
-                    (a0, a1), (b0, b1) = spans[a], spans[b]
-                    if a1 + PITCH + WIRE < b0 or b1 + PITCH + WIRE < a0:
-                        joined[(a, b)] = (min(a0, b0), max(a1, b1))
-        packed = {key: span for key, span in spans.items() if not any(key in pair for pair in joined)} | joined
-        weights = {key: pull[key] if key in pull else pull[key[0]] + pull[key[1]] for key in packed}
-        tracks, count = assign_tracks(packed, weights)
-        for pair in joined:
-            tracks.update(dict.fromkeys(pair, tracks.pop(pair)))
+                if side + first in groups and side + second in groups:
+                    join(groups[side + first], groups[side + second])
+        for first, second in MIRRORED:
+            if first in groups and second in groups:
+                join(groups[first], groups[second])
+        unique = list({id(group): group for group in groups.values()}.values())
+        tracks, count = assign_tracks({index: [spans[key] for key in group] for index, group in enumerate(unique)},
+                                      {index: sum(pull[key] for key in group) for index, group in enumerate(unique)})
+        tracks = {key: tracks[index] for index, group in enumerate(unique) for key in group}
         terminals.append({"spans": spans, "tracks": tracks, "count": count})
 
     # stack rows and channels from the top down, each row's tap rail on its far side
