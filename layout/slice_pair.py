@@ -54,7 +54,8 @@ MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd"}
 # sit once on the pair's axis, "side" items are the lower slice's from the axis outward, and the upper slice
 # mirrors them. A tuple is a matched group: "common" for a common centroid, "inter" for an interdigitated
 # pair. ("feed", net) or ("feed", device, pin) reserves a slot where a net crosses the row, and a far net
-# is named the same way, by its name or by a device's pin (0 drain, 1 gate, 2 source).
+# is named the same way, by its name or by a device's pin (0 drain, 1 gate, 2 source). ("space", um) leaves
+# an empty slot, so the comparator's NMOS lines up under its PMOS.
 ROWS = [
     # preamp loads and tails
     {"gate": "down", "side": ["xpre.xr1", "xpre.xr2", "xpre.xtd", "xpre.xt1", "xpre.xt2",

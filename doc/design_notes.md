@@ -118,13 +118,13 @@ The extraction of the drawing (`signoff extract signoff/slice_pair.toml`) gives 
 | upper preamp outputs (upper_outp, upper_outn) | 26.5, 23.6 | 20 |
 | lower preamp outputs (POP, PON) | 21.8, 20.8 | 20 |
 | IWG of each slice | 14.2, 14.3 | 12 |
-| latch inputs (lower_right, upper_left) | 8.0, 8.8 | 8 |
-| second-stage outputs of the comparator (oa, ob) | 8.8 to 10.3 | none |
+| latch inputs (lower_right, upper_left) | 7.9, 8.7 | 8 |
+| second-stage outputs of the comparator (oa, ob) | 9.2 to 10.1 | none |
 | first-stage nodes of the comparator (da, db) | 3.6 to 4.3 | none |
 | hold rails (HOLDP, HOLDN) | 31.1, 29.1 | none |
-| all wiring | 644 | 600 |
+| all wiring | 642 | 600 |
 
-With the eight pairs extracted, the codes bench at slow_cold reads 5 wrong codes in 18 conversions. Codes 5, 7, 13 and 15 read one low, which is the symptom of a low bit that reaches the output register after OCK, so the converter keeps the schematic pair until the comparator's inner nodes are lighter or the register has more margin.
+With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code in 18 conversions: the overrange input of +400 mV reads 13 instead of 15. Earlier cuts of this drawing read codes 5, 7, 13 and 15 one low, the symptom of a low bit that reaches the output register after OCK. Lighter and balanced comparator nodes and a lighter flag path in the upper slices took the count of wrong codes from 15 through 7, 5 and 4 to 1. The converter keeps the schematic pair until the codes bench reads no wrong code.
 
 **Minimum Metal1 area.** The shrunk latch devices (0.25 and 0.3 um wide) left drain landings of 0.084 um2, under the 0.09 um2 rule. Each drain landing is now 0.32 by 0.29 um.
 
@@ -140,7 +140,7 @@ With the eight pairs extracted, the codes bench at slow_cold reads 5 wrong codes
 
 **Metal2 landings on end.** Via landings stood on end so that a strap of the same metal can pass at the next pad. On Metal2 they came within 0.21 um of the drain bar of small devices (M2.b), so Metal2 landings at pads lie flat and only those at rails stand on end.
 
-**Comparator offset from the wiring.** The comparator nodes carry no estimated wire load in the schematic. With 13 to 16 fF on the second-stage outputs and 6 to 8 fF on the integrating nodes of the first stage the converter read 0 or 8 for every input at slow_cold, and when those integrating nodes differed by 1.8 fF it read 10 for every input, the OR of the rows. With the comparator nodes' wiring taken out of the extracted netlist the codes bench read no wrong code, while taking out the wiring of CMP, CMP_B, DEC, DEC_B and the hold rails left 13 wrong codes. The comparator's halves are now drawn alike and its first stage sits beside its loads.
+**Comparator offset from the wiring.** The comparator nodes carry no estimated wire load in the schematic. With 13 to 16 fF on the second-stage outputs and 6 to 8 fF on the integrating nodes of the first stage the converter read 0 or 8 for every input at slow_cold, and when those integrating nodes differed by 1.8 fF it read 10 for every input, the OR of the rows. With the comparator nodes' wiring taken out of the extracted netlist the codes bench read no wrong code, while taking out the wiring of CMP, CMP_B, DEC, DEC_B and the hold rails left 13 wrong codes. The comparator's halves are now drawn alike, its first stage sits beside its loads, and the nets of the two slices that race each other (second-stage outputs, FLAG, FLAG_B, the sense nodes and the row outputs) share one track each, so the upper slice is no heavier than the lower one.
 
 ## Attempts at missed limits, continued
 
