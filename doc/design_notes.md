@@ -53,6 +53,8 @@ The last whole CI run with `xmu=0.49` took 220 core-minutes. The configurations 
 
 A maximum step of 100 ps instead of 50 ps took as long (104 s on codes at typ), because the Newton iterations grew as the time points fell, and looser `vntol`, `abstol` or `chgtol` saved under 4%. The codes bench gives the same codes with and without `trtol=20`. The ramp at typ gives the same codes except at 4 of its 121 points, which lie exactly on an ideal transition, where the input at the pin differed by 0.12 mV between the runs and either code is right; DNL reads 0.250 against 0.251 LSB. At fast_cold the ramp read DNL 0.375 LSB against 0.25 LSB, again from points on the transitions.
 
+With the eight pairs extracted from the six-row drawing, the codes bench at slow_cold took 273 s of one core against 125 s on the schematic (both with `trtol=20`), 2.2 times as long. The extracted netlist is flat, so each finger of a multi-finger device (the 13-finger tails, the six source fingers) becomes a device of its own, and the device evaluation is about 90% of the analysis time (ngspice's `rusage` on codes at typ: 111 s of matrix load in 124 s). A whole CI run on extracted pairs would take roughly twice the schematic's CPU time.
+
 **Far slices flag under mismatch.** In mismatch samples at slow_cold, slices far from the input flag (7 of 16 at -300 mV in one sample), their rows rise with the right one, and the OR of the Gray codes reads code 10 for every input. A DC operating point of a far slice under four seeds keeps the comparator loads 26 to 37 mV apart, well clear of a flag, so the fault lies in the clocked comparator. The same slices stayed flagged in three conversions in a row, which points at a second stage that does not reset: while CMP is low its NMOS pair keeps a floating tail node, and only the small injection devices pull the outputs back up, which took 0.86 ns even at typ. Strong PMOS resets on both outputs, gated by CMP, are the next step, and the comparator's input-referred offset must then be measured over samples.
 
 ## Attempts at missed limits
