@@ -99,6 +99,17 @@ The settle, offset and power table (DR12) reads as follows at typ. The preamp ne
 
 **Latches integrated the order of the flags.** DEC rose before the flags of the slow corners were valid, so a latch integrated whichever copy switched on first. DEC now follows two more strobe stages (1.25 ns at slow_cold, about 0.4 ns after CMP), and PRE_B two more again.
 
+**Strobes do not track the preamp.** The inverter chain that times CMP and DEC runs twice as fast at fast_cold as at slow_cold, while the preamp's time constant, set by its rppd loads and MOS capacitance, falls much less. At fast_cold DEC comes 0.69 ns after the sampling edge, and preamp 8 is still 58 mV short of its settled 73 mV after a 2 LSB step. An rppd line from the CLK pin (13 um, then 25 um, 0.5 um wide) into 2u/1u NMOS gates was tried in place of the chain to CMP and DEC, each tap sensed by a 3u NMOS against a 0.45u/0.5u PMOS switched by TRK, so that it trips near Vtn, which takes a larger share of the RC time at fast_cold. The DEC buffer had weak devices on its reset edge, because the sense trips early on the rising ramp, and PRE_B followed DEC through five stages. Times after the sampling edge from review/clock_gen_timing.sp, inverter chain / RC line:
+
+| corner | CMP | DEC, DEC_B | PRE_B | OCK | first reset after OCK |
+|---|---|---|---|---|---|
+| slow_cold | 0.90 / 0.88 ns | 1.29, 1.35 / 1.27, 1.31 ns | 1.72 / 1.71 ns | 2.97 / 2.95 ns | 0.30 / 0.36 ns |
+| typ | 0.66 / 0.75 ns | 0.98, 1.02 / 1.24, 1.26 ns | 1.34 / 1.59 ns | 2.76 / 2.74 ns | 0.20 / 0.24 ns |
+| slow_hot | 1.00 / 1.00 ns | 1.48, 1.54 / 1.46, 1.50 ns | 2.01 / 1.98 ns | 3.14 / 3.12 ns | 0.32 / 0.22 ns |
+| fast_cold | 0.45 / 0.61 ns | 0.67, 0.69 / 1.10, 1.12 ns | 0.91 / 1.35 ns | 2.52 / 2.51 ns | 0.14 / 0.25 ns |
+
+The line was not kept. Under the configuration's trapezoidal rule the power and sine31 benches at typ stopped with a time step too small about 1.0 ns after a sampling edge, and sine31 at fast_cold at 171 ns; 3 fF on each weakly driven sense node let an earlier sizing run through, but 2 fF there cost more than 0.1 ns of CMP at slow_cold. With the final sense sizing the ramp at fast_cold read DNL 1.12 LSB (+75 mV read 8 for 9, +125 mV read 10 for 11), against 0.375 LSB with a first sizing (always-on 0.3u/0.5u loads, 12 and 24 um of line), whose always-on loads drew about 30 uW at typ and put the power bench over its limit (5.516 mW). Gear integration read 5.477 mW at typ for the final sizing. Three other forms were dropped on the timing testbench: a line sensed by inverters at mid-rail moved DEC at fast_cold only to 0.87 ns, because an inverter with a slow input is three times slower at slow_cold; several sensed RC stages in series and tapers driven straight from the line were worse; and a strong TRK-switched sense tripped near mid-rail and gave no gain. About 0.7 ns of CMP at slow_cold is spent in sense, buffer and taper stages that run at inverter speed, so CMP at fast_cold stayed near 0.6 ns.
+
 **Preamp output common mode.** Five source fingers lowered the output common mode enough for the window devices, but the gain at slow_hot fell to 2.81 and the end codes at slow_hot (1, 13 and 14) were read one off. Six fingers keep the gain at 2.97 with the output common mode 0.1 V below the eight-finger preamp.
 
 **Power.** With 14-unit preamp tails the power bench read 5.60 mW at typ, over the 5.5 mW limit (slices 4.61 mW, clocks 0.59 mW, review/power_share.sp). Thirteen-unit tails gave 5.44 mW.
@@ -168,11 +179,14 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 6. The same slice with a damped trapezoidal rule (`xmu=0.49`), in CI and again with `trtol=20`: sine31 at fast_cold stops with a time step too small, at 47 ns and at 66.6 ns. With 10 pF on each reference pin it stops at the same 66.6 ns, on CLK instead of VREFP, so the reference node is not the cause.
 7. Gear integration at fast_cold (`signoff sim`, options otherwise as in the configuration) runs the whole record and reads 2 LSB, aperture lag 0.555 ns. The 2 LSB errors are in the first conversions of the record (code 10 for an ideal 8 at +20.7 mV on the falling slope), and the later ones are within 1 LSB. Trapezoidal integration with the reference pins tied to ideal sources also runs through and reads 7 LSB, at conversions 2 and 6, where two rows that are not neighbours rise together (code 5 is the OR of the Gray words of 2 and 4). The fast_cold sine is therefore missed, not only unmeasured, and the early conversions at fast_cold are sensitive to the integration, which points at a close race between the flags and DEC there.
    A probe of the gear run shows the bias and reference lines steady from the first conversion and the held value right (22.6 mV held for 20.7 mV at the pin, where code 10 was read), so the slices still decide on the previous, higher level. The strobes come from inverter chains, about twice as fast at fast_cold as at slow_cold (DEC 0.65 ns against 1.25 ns after the sampling edge), while the preamp and IWG settle with rppd loads and MOS capacitance, which speed up much less.
+8. CMP and DEC from the RC line, first sizing (CMP 0.58 ns and DEC 1.02 ns at fast_cold in the converter): the trapezoidal rule ran the fast_cold record through and read 2 LSB, aperture lag 0.63 ns. Every 2 LSB error followed a step of 200 mV or more, with three neighbouring slices still flagged at DEC on the side of the previous sample (4, 5 and 6 for an ideal 7 after a sample at code 1), whose two pair latches raised rows 4 and 6, which OR to code 5. The flags are taken at CMP, so CMP at fast_cold must come later still.
+9. The RC line, final sizing (CMP 0.61 ns and DEC 1.10 ns at fast_cold): gear integration read 1 LSB at fast_cold (aperture lag 0.36 ns) and at typ (0.40 ns), the trapezoidal rule 1 LSB at slow_cold and slow_hot, but the trapezoidal rule stopped at typ and fast_cold, and the ramp at fast_cold read DNL 1.12 LSB, so the line was not kept (see the strobes above).
 
 **pair_decision.**
 3. Revised slice: 1.99 ns at slow_cold and slow_hot, because the wrong slice wins. Preamp 9 is still recovering from its 590 mV overdrive at the sampling edge (its output crosses zero about 0.1 ns after the edge at typ), so the upper slice's window current rises late. A lone winner's row rises 1.8 ns after the edge at slow_cold.
 4. The extracted pair: 1.99 ns at slow_cold and slow_hot.
 5. The six-row drawing, extracted: 1.99 ns at slow_cold.
+6. CMP and DEC from the RC line (DEC 1.27 ns at slow_cold): 1.99 ns at slow_cold, unchanged.
 
 **Flag kick (review/slice_step.sp and the comparator testbench, slow_cold).**
 1. Half-size dummy switches driven by FLAG (1u/0.13u): peaks of +44% and -27.5%. The kick comes from the copies' drains swinging between VDD and the latch node and from the copies' channels changing state, not from the switches' own charge.
