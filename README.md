@@ -2,7 +2,7 @@
 
 harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
-This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The slice pair is drawn (layout/slice_pair.py) and passes DRC and LVS, but its first drawing carries too much wiring to replace the schematic in the converter.
+This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads one wrong code at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
 
 ```
 VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
@@ -16,20 +16,20 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` on the revised slice before its commit, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C). These runs used trapezoidal integration with `rshunt=1e10` or `1e11`; the configuration now adds `xmu=0.49`, which damps the trapezoidal rule, because the ramp at fast_cold stopped with a time step too small on VREFP without it (the fast_cold ramp figures below are from a run with `xmu=0.49`). The row pair_decision_extracted comes from the extracted slice pair. No figure is from the model yet.
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The transitions figure and the bias start-up are from the runs before `trtol=20` was added. The row pair_decision_extracted comes from signoff/slice_pair.toml. No figure is from the model yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
 | function_typ, function: wrong codes over the centres and overranges (codes) | 0 | 0 | 0 | 0 | 0 | met |
-| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.251 | 0.250 | 0.250 | 0.250 | met |
+| dnl: largest DNL on the slow ramp (ramp) | 0.5 LSB | 0.250 | 0.250 | 0.250 | 0.375 | met |
 | missing_codes (ramp) | 0 | 0 | 0 | 0 | 0 | met |
-| worst transition error on the ramp, no mismatch (ramp) | | 0.128 LSB | 0.126 LSB | 0.250 LSB | 0.250 LSB | printed |
+| worst transition error on the ramp, no mismatch (ramp) | | 0.250 LSB | 0.126 LSB | 0.251 LSB | 0.250 LSB | printed |
 | transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 3 of 10 (within 0.25 LSB: 1 of 10) | | | open |
-| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | 1 before the last options, no value in CI (time step too small) | open at fast_cold |
-| aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.50 ns | 0.66 ns | printed |
+| sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | no value (time step too small at 66.6 ns); 2 with gear integration | open at fast_cold |
+| aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.47 ns | 0.555 ns with gear | printed |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 2.00 | | open |
-| pair_decision_extracted (signoff/slice_pair.toml, extracted pair) | 1.6 ns | | 1.99 | 2.00 | | open |
-| power at 250 MS/s (power) | 5.5 mW | 5.44 | | | | met |
+| pair_decision_extracted (signoff/slice_pair.toml, the extracted six-row pair among schematic blocks) | 1.6 ns | | 2.00 | 2.00 | | open |
+| power at 250 MS/s (power) | 5.5 mW | 5.46 | | | | met |
 | bias_startup: ramp end to bias within 5% (startup) | 1000 ns | 610 | 786 | 828 | 410 | met |
 | function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 0 | | | | met |
 | sndr, model_agreement: error model | | | | | | not built |
@@ -37,7 +37,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 
 The power divides as follows at typ (review/power_share.sp, with 14-unit preamp tails, 5.57 mW in all): slices 4.61 mW, clock generation 0.59 mW, track-and-hold 0.11 mW, bias and reference 0.11 mW, register 0.07 mW, ROM 0.06 mW and latches 0.01 mW. The 13-unit tails take about 0.16 mW off the slices.
 
-The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (130 devices, 25 ports). It covers 19,660 um2 (332 x 59 um), and its extraction holds 1.33 pF of wiring.
+The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (134 devices, 25 ports). It covers 17,787 um2 (167 x 107 um) in six rows, and its extraction holds 642 fF of wiring: 21 to 27 fF on each preamp output, 14 fF on each IWG and 8 to 9 fF on each latch input. With the eight pairs of the converter extracted, the codes bench at slow_cold reads one wrong code (the +400 mV overrange reads 13) and takes 273 s of CPU against 125 s on the schematic, because the flat extraction has 342 devices a pair against 134.
 
 The codes bench takes one conversion a level, and the ramp 121 points at 8 a LSB from half an LSB below transition 1 to half an LSB above transition 15, with points exactly at +-0.25 and +-0.35 LSB of each ideal transition. DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The transitions bench converts each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, each point after one on the other side, and a mismatch sample passes when every conversion is valid and on its own side. sine31 also prints aperture_lag_ns, the shift of the input before the sampling edge that best matches the codes. The open rows and their reasons are listed in signoff/pending, which CI prints.
 
@@ -54,7 +54,7 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check` and prints the wall and CPU time that it took. Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores.
+CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores.
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
