@@ -64,7 +64,55 @@ First review
      - The CPU plan of 2 to 3 s a conversion was short, and a fine step would take CI past 120 minutes.
      - blocks CI at a fine step
      - 4 s a conversion at a fixed 50 ps maximum step, codes at 2 conversions a level, sine31 at 40 conversions.
-     - ``review/timing.sp``, five conversions of the whole converter. Five conversions of the swing pattern took 86.9 s of CPU at typ and 72.9 s at slow_cold over 8.9 clock periods (9.8 and 8.2 s a conversion) on a machine loaded by other runs. The codes bench took 227 s for 41 periods at typ, 5.5 s a conversion, with ``klu method=trap reltol=1e-3``. Both are above the 4 s plan, and CI grows to about an hour on 8 cores.
+     - ``review/timing.sp``, five conversions of the whole converter. Five conversions of the swing pattern took 86.9 s of CPU at typ and 72.9 s at slow_cold over 8.9 clock periods (9.8 and 8.2 s a conversion) on a machine loaded by other runs. The codes bench took 227 s for 41 periods at typ, 5.5 s a conversion, with ``klu method=trap reltol=1e-3``. Both are above the 4 s plan, and CI grows to about an hour on 8 cores. With ``klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`` the CI run of commit d842a37 took 99 s a codes run (22 clock periods, 4.5 s a period), 563 s a ramp run (125 periods), 291 s a transitions sample (64 periods) and 160 s a sine31 run (44 periods, one of which stopped early); the table below the list gives each bench.
+
+CPU time of each bench in the CI run of commit d842a37 (fresh clone, 8 cores, ngspice's analysis time of each run, schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration and bench
+     - runs
+     - CPU s
+     - s a run
+   * - harflash codes
+     - 4
+     - 395
+     - 99
+   * - harflash codes_swing
+     - 1
+     - 109
+     - 109
+   * - harflash codes under the planted fault swapped_taps
+     - 1
+     - 115
+     - 115
+   * - harflash pair_decision
+     - 2
+     - 38
+     - 19
+   * - harflash power
+     - 1
+     - 116
+     - 116
+   * - harflash ramp
+     - 4
+     - 2,253
+     - 563
+   * - harflash sine31 (fast_cold stopped at 66.6 ns)
+     - 4
+     - 641
+     - 160
+   * - harflash transitions
+     - 10
+     - 2,911
+     - 291
+   * - slice_pair pair_decision (extracted pair)
+     - 2
+     - 77
+     - 39
+
+The startup bench prints no analysis time and is not in the table. The rest of the 6,824 s of ``make check`` is the library loads, the tables, DRC, LVS, extraction and the post scripts.
 
 Not judged in the review: the start-up of the bias. It is covered by the bias_startup row at every corner. The bias loop's stability is shown by ``review/bias_step.sp``, a 5% supply step in 100 ps with the estimated gate loads: at typ, slow_cold, slow_hot and fast_cold the unit current moves by 1.9 to 2.6% and settles to 1% in 425 to 586 ns with no overshoot (under 0.001% of the change), so the loop does not ring.
 
@@ -127,7 +175,7 @@ Review of the revision
      - The CPU plan had no room for the flow, DRC, LVS, the logic and the faults.
      - blocks CI
      - Ramp of 8 points a LSB over the transitions only, a short transitions bench for the yield rows, codes at one conversion a level, and the CPU time printed by CI.
-     - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check``. The CPU time per conversion with extracted pairs is not measured yet, because the converter does not yet run the extracted pairs.
+     - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check`` and each bench's CPU time (ngspice's analysis time of every run, ``scripts/run_times.py``). The CI run on a fresh clone of commit d842a37, with ``trtol=20``, took 6,824 s of user CPU for ``make check`` (114 core-minutes, 1,057 s on 8 cores); the benches of the schematic converter took 6,654 s of it. Met on the schematic. Judged with extracted pairs, as the plan asks, it is not met: codes at slow_cold took 273 s on eight extracted pairs against 125 s on the schematic, which puts the converter benches near 240 core-minutes, 290 with 20% spare (pending row cpu_budget).
 
 Crossings of the ranges
 -----------------------

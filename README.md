@@ -54,7 +54,7 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores.
+CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit d842a37 took 114 core-minutes on the schematic converter (18 minutes on 8 cores); eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
