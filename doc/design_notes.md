@@ -198,3 +198,5 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 
 **Boost peak at fast_cold_wcs.** The NMOS switch gates peak at 1.51 V at fast_cold and 1.53 V at fast_cold_wcs after each kick (review/track_hold_dc.sp). Boost capacitors of 2.0 um instead of 2.3 um lowered the peak only to 1.49 and 1.51 V, and the track time constant at 0.60 V per side grew to 0.39 ns at slow_cold and 0.43 ns at slow_cold_bcs (0.35 ns there with 2.3 um), so the capacitors were kept at 2.3 um and the crossing stays listed.
 
+**Both rows at the ROM at fast_cold (DR8).** review/backend_chain.sp at fast_cold reads code 8 for every current difference from +5% to -5% between slices 7 and 8, because PRE_B follows DEC by only 0.27 ns there and both rows are still high when the ROM evaluates. Two more strobe stages before PRE_B (0.37 ns after DEC at fast_cold, 0.74 ns at slow_hot) changed nothing: with a 5% difference the losing latch node still sat at 0.77 V at the evaluation, against the sense threshold of about 0.42 V, so the latch itself resolves too slowly at fast_cold, where the copy currents are twice those of slow_cold. The stages were taken out again, and the case stays listed (review_dr8).
+
