@@ -39,7 +39,7 @@ First review
      - NMOS 1:4 mirrors sized for matching had a 1.65 ns time constant, so the latch currents lagged the held input.
      - blocks sine_error
      - Take the 4x copies from the window's PMOS diode.
-     - ``review/slice_step.sp``, slice 8 on the ladder with its neighbours' windows as loads and 2 LSB held steps, at slow_cold and fast_cold. Missed: no copy or latch current is within 1% at DEC; the copy is 19 to 25% off at slow_cold and up to 52% at fast_cold, and the first conversion after each step misses or raises a flag. The preamp lag (10 to 22 mV short of its final output at DEC at slow_cold) dominates, and the flag-gated copy switches kick IWG by about 35% (pending rows flag_kick and preamp_speed).
+     - ``review/slice_step.sp``, slice 8 on the ladder with its neighbours' windows as loads and 2 LSB held steps, at slow_cold and fast_cold. Missed: no copy or latch current is within 1% at DEC; the copy is 19 to 25% off at slow_cold and up to 52% at fast_cold, and the first conversion after each step misses or raises a flag. The preamp lag (10 to 22 mV short of its final output at DEC at slow_cold, 58 mV at fast_cold) dominates. The flag-gated copy switches kick IWG by 43% and -34% at the flag edges at slow_cold, but with the switches held on or off the same 2 wrong and 4 missing flags appear at both corners, so the kick is not their cause; four ways of cancelling the kick are in the design notes (pending rows flag_kick and preamp_speed).
    * - DR6
      - Fifteen preamps load the hold node with a nonlinear 0.38 to 0.62 pF, giving a third harmonic near 0.11 LSB rms at 100 MHz.
      - degrades margin
