@@ -35,7 +35,7 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | sndr, model_agreement: error model | | | | | | not built |
 | logic rows: RTL bench, reset test and flow | | | | | | not built |
 
-The power divides as follows at typ (review/power_share.sp, with 14-unit preamp tails, 5.57 mW in all): slices 4.61 mW, clock generation 0.59 mW, track-and-hold 0.11 mW, bias and reference 0.11 mW, register 0.07 mW, ROM 0.06 mW and latches 0.01 mW. The 13-unit tails take about 0.16 mW off the slices.
+The power divides as follows at typ (review/power_share.sp on the committed blocks, the configuration's options, 5.43 mW from VDD): slices 4.45 mW, clock generation 0.60 mW, track-and-hold 0.11 mW, bias 0.07 mW, register 0.07 mW, ROM 0.06 mW, reference 0.03 mW and latches 0.01 mW. The ladder draws about 0.03 mW from the reference pins, which the power bench adds.
 
 The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (134 devices, 25 ports). It covers 17,787 um2 (167 x 107 um) in six rows, and its extraction holds 642 fF of wiring: 21 to 27 fF on each preamp output, 14 fF on each IWG and 8 to 9 fF on each latch input. With the eight pairs of the converter extracted, the codes bench at slow_cold reads one wrong code (the +400 mV overrange reads 13) and takes 273 s of CPU against 125 s on the schematic, because the flat extraction has 342 devices a pair against 134.
 
