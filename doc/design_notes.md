@@ -55,6 +55,8 @@ A maximum step of 100 ps instead of 50 ps took as long (104 s on codes at typ), 
 
 With the eight pairs extracted from the six-row drawing, the codes bench at slow_cold took 273 s of one core against 125 s on the schematic (both with `trtol=20`), 2.2 times as long. The extracted netlist is flat, so each finger of a multi-finger device (the 13-finger tails, the six source fingers) becomes a device of its own, and the device evaluation is about 90% of the analysis time (ngspice's `rusage` on codes at typ: 111 s of matrix load in 124 s). A whole CI run on extracted pairs would take roughly twice the schematic's CPU time.
 
+The same extracted codes run with `trtol=20` read 4 wrong codes in 18 at slow_cold, where the drawing's own run without it read 1: -100 mV read 4, +220 and +260 mV read 12, and +400 mV read 13. A probe of the rows shows them rising 2.0 to 2.6 ns after the sampling edge, and at +400 mV slice 13 wins both its latches beside slice 15, so the OR of the two Gray words reads 13. The drawn comparators still flag far from the input, and the margin is thin enough that the integration options move the count.
+
 The CI run on a fresh clone of commit d842a37, with `trtol=20`, took 6,824 s of user CPU for `make check` (114 core-minutes, against 220 before), and 1,057 s on 8 cores. doc/design_review.rst lists each bench's share under DR10.
 
 **Far slices flag under mismatch.** In mismatch samples at slow_cold, slices far from the input flag (7 of 16 at -300 mV in one sample), their rows rise with the right one, and the OR of the Gray codes reads code 10 for every input. A DC operating point of a far slice under four seeds keeps the comparator loads 26 to 37 mV apart, well clear of a flag, so the fault lies in the clocked comparator. The same slices stayed flagged in three conversions in a row, which points at a second stage that does not reset: while CMP is low its NMOS pair keeps a floating tail node, and only the small injection devices pull the outputs back up, which took 0.86 ns even at typ. Strong PMOS resets on both outputs, gated by CMP, are the next step, and the comparator's input-referred offset must then be measured over samples.
