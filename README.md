@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The transitions figure and the bias start-up are from the runs before `trtol=20` was added. The row pair_decision_extracted comes from signoff/slice_pair.toml. No figure is from the model yet.
+Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The transitions figure, the bias start-up and the power agree with the CI run of commit d842a37 (`signoff run`, the same options), which read transition_yield 0.3 and transition_yield_tight 0.1 over ten samples at slow_cold, bias start-up 410 to 828 ns and 5.458 mW. The row pair_decision_extracted comes from signoff/slice_pair.toml. No figure is from the model yet.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
