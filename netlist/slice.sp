@@ -1,4 +1,6 @@
 * Converter slice
+* The load preamps that benches place beside a pair take this copy too, so the preamp reaches a deck once.
+.include preamp.sp
 
 .subckt slice VDD VSS HOLDP HOLDN TAPA TAPB NBP NBW PREF LP LN UP UN CMP CMP_B POP PON IL IR FLAG
 

@@ -5,7 +5,6 @@
 .include $ROOT/netlist/clock_gen.sp
 .include $ROOT/netlist/track_hold.sp
 .include $ROOT/netlist/ladder.sp
-.include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 .include $ROOT/netlist/current_comparator.sp
 .include $ROOT/netlist/slice_pair.sp

@@ -1,7 +1,6 @@
 * Three slices on the ladder
 
 .include $ROOT/netlist/ladder.sp
-.include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 .include $ROOT/netlist/reference.sp
 .include $ROOT/netlist/current_comparator.sp

@@ -4,7 +4,6 @@
 .include $ROOT/netlist/reference.sp
 .include $ROOT/netlist/clock_gen.sp
 .include $ROOT/netlist/ladder.sp
-.include $ROOT/netlist/preamp.sp
 .include $ROOT/netlist/window.sp
 .include $ROOT/netlist/current_comparator.sp
 .include $ROOT/netlist/slice.sp
