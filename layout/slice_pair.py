@@ -481,6 +481,7 @@ def main():
 
     # collect the terminals of each channel
     channels = [[] for _ in range(len(rows) - 1)]
+    packed = []
 
     def channel(row, index, terminal):
         if not 0 <= index < len(channels):
@@ -549,7 +550,7 @@ def main():
         tracks, count = assign_tracks({index: [spans[key] for key in group] for index, group in enumerate(unique)},
                                       {index: sum(pull[key] for key in group) for index, group in enumerate(unique)})
         tracks = {key: tracks[index] for index, group in enumerate(unique) for key in group}
-        terminals.append({"spans": spans, "tracks": tracks, "count": count})
+        packed.append({"spans": spans, "tracks": tracks, "count": count})
 
     # stack rows and channels from the top down, each row's tap rail on its far side
     # The rails sit away from the gate side, so most straps cross no rail.
@@ -565,7 +566,7 @@ def main():
             row["rail_y"] = y - row["height"] - space - 1.0
             y = row["rail_y"]
         if index < len(channels):
-            info = channels[index][-1]
+            info = packed[index]
             # critical tracks keep an extra space to their neighbours, because coupling between tracks dominates
             quiet = [any(info["tracks"][key] == track for key in CRITICAL if key in info["tracks"])
                      for track in range(info["count"])]
@@ -574,7 +575,7 @@ def main():
                 levels.append(levels[-1] - TRACK_PITCH - (CRITICAL_SPACE if quiet[track] or quiet[track - 1] else 0))
             info["y"] = {key: levels[track] for key, track in info["tracks"].items()}
             y = levels[-1] - 0.8
-    print(f"{len(rows)} rows, channels of {', '.join(str(c[-1]['count']) for c in channels)} tracks")
+    print(f"{len(rows)} rows, channels of {', '.join(str(info['count']) for info in packed)} tracks")
 
     # draw parts, taps and wells
     cell = gdstk.Cell("slice_pair")
@@ -613,9 +614,8 @@ def main():
             rect(cell, x - WIRE / 2, min(y, rail) - WIRE / 2, x + WIRE / 2, max(y, rail) + WIRE / 2, METALS[strap])
 
     # draw straps, feeds and tracks
-    for terminals in channels:
-        info = terminals[-1]
-        for terminal in terminals[:-1]:
+    for terminals, info in zip(channels, packed):
+        for terminal in terminals:
             row, x = terminal["row"], terminal["x"]
             strap = STRAP_DOWN if terminal["down"] else STRAP_UP
             ty = info["y"][terminal["key"]]
@@ -653,7 +653,7 @@ def main():
             row = next(row for row in rows if row["rail"] == port)
             spot, layer = (-edge, row["rail_y"] + 0.5), LABELS[0]
         else:
-            info = next(terminals[-1] for terminals in channels if port in terminals[-1]["spans"])
+            info = next(info for info in packed if port in info["spans"])
             spot, layer = (info["spans"][port][0], info["y"][port]), LABELS[TRACK]
         cell.add(gdstk.Label(port, (snap(spot[0]), snap(spot[1])), layer=layer[0], texttype=layer[1]))
 
