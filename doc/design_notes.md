@@ -202,3 +202,5 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 
 **Both rows at the ROM at fast_cold (DR8).** review/backend_chain.sp at fast_cold reads code 8 for every current difference from +5% to -5% between slices 7 and 8, because PRE_B follows DEC by only 0.27 ns there and both rows are still high when the ROM evaluates. Two more strobe stages before PRE_B (0.37 ns after DEC at fast_cold, 0.74 ns at slow_hot) changed nothing: with a 5% difference the losing latch node still sat at 0.77 V at the evaluation, against the sense threshold of about 0.42 V, so the latch itself resolves too slowly at fast_cold, where the copy currents are twice those of slow_cold. The stages were taken out again, and the case stays listed (review_dr8).
 
+**A cell twice in a deck.** A listed cell that a deck also uses outside slice_pair was written twice, once with slice_pair's schematic and once on its own, and ngspice kept the first copy with a "redefinition" warning: the decision latch in every converter deck (the latches between pairs) and the preamp in the pair_decision deck (its load preamps). netlist/slice_pair.sp now includes decision_latch.sp and netlist/slice.sp includes preamp.sp, and signoff/harflash.toml no longer lists either, so each reaches a deck once. signoff/slice_pair.toml keeps both listed, because its schematic for LVS carries neither. With the pair extracted, the converter configuration must list both again.
+
