@@ -244,6 +244,48 @@ def transitions_figures(record):
             "invalid_conversions": int(np.sum(~record.valid))}
 
 
+# Model against transistors
+
+def agreement_gaps(record, transitions, offsets=(0.15, -0.15, 0.05, -0.05)):
+    """Bound of the gap between each transistor transition and the model's, in LSB.
+
+    The record holds one conversion at each offset about each model transition, in the order of
+    offsets, transition 1 first. A transition whose +-0.05 and +-0.15 LSB points all lie on their
+    sides is within 0.05 LSB of the model's, one whose +-0.15 LSB points do is within 0.15 LSB. Any
+    other reads as a miss, bounded by 0.5 LSB or its worst bracket edge over the whole record where
+    that is larger, so it can never pass.
+    """
+    transitions = np.asarray(transitions, float)
+    if transitions.shape != (CODES - 1,) or not np.all(np.isfinite(transitions)):
+        raise MeasureError("the model must give fifteen finite transitions")
+    wanted = np.array([centre + offset * LSB for centre in transitions for offset in offsets])
+    if record.vin.size != wanted.size:
+        raise MeasureError(f"the record holds {record.vin.size} conversions, not {wanted.size}")
+    # the pin carries the switch kick at the edge, so points are matched within 0.02 LSB
+    off = np.abs(record.vin - wanted) / LSB
+    if np.any(off > 0.02):
+        index = int(np.argmax(off))
+        raise MeasureError(f"conversion {index} at {record.vin[index] * 1e3:+.2f} mV lies {off[index]:.3f} LSB from its point")
+    brackets = transition_brackets(record) if np.sum(record.valid) >= 2 else None
+    gaps = []
+    for k in range(1, CODES):
+        sides = {}
+        for index, offset in enumerate(offsets):
+            position = (k - 1) * len(offsets) + index
+            right = record.code[position] >= k if offset > 0 else record.code[position] < k
+            sides[offset] = bool(record.valid[position] and right)
+        near = [offset for offset in offsets if abs(offset) <= 0.05 + 1e-9]
+        far = [offset for offset in offsets if abs(offset) > 0.05 + 1e-9]
+        if all(sides.values()):
+            gaps.append(max(abs(offset) for offset in near))
+        elif all(sides[offset] for offset in far):
+            gaps.append(max(abs(offset) for offset in far))
+        else:
+            edge = np.max(np.abs(brackets[k - 1] - transitions[k - 1])) / LSB if brackets is not None else CODES / 2
+            gaps.append(max(0.5, float(edge)))
+    return np.array(gaps)
+
+
 # Dynamic accuracy
 
 def code_errors(record):

@@ -20,6 +20,10 @@ RAMP_OFFSETS = (-0.5, -0.35, -0.25, -0.125, 0.0, 0.125, 0.25, 0.35)
 TRANSITION_OFFSETS = (0.35, -0.35, 0.25, -0.25)
 
 
+# Offsets in LSB about each of the model's transitions, in the order they are converted
+AGREEMENT_OFFSETS = (0.15, -0.15, 0.05, -0.05)
+
+
 def ramp_points():
     """Differential inputs of the ramp bench, ascending, from half an LSB below transition 1 to half an LSB above transition 15."""
     points = [centre + offset * LSB for centre in ideal_transitions() for offset in RAMP_OFFSETS]
@@ -29,6 +33,14 @@ def ramp_points():
 def transition_points():
     """Each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, transition 1 first."""
     return np.array([centre + offset * LSB for centre in ideal_transitions() for offset in TRANSITION_OFFSETS])
+
+
+def agreement_points(transitions):
+    """Each of the model's fifteen transitions (volts) at +0.15, -0.15, +0.05 and -0.05 LSB, transition 1 first."""
+    transitions = np.asarray(transitions, float)
+    if transitions.shape != (CODES - 1,) or not np.all(np.isfinite(transitions)) or np.any(np.diff(transitions) <= 0):
+        raise ValueError("the model must give fifteen finite, rising transitions")
+    return np.array([centre + offset * LSB for centre in transitions for offset in AGREEMENT_OFFSETS])
 
 
 def code_points(swing=False, repeat=1):

@@ -1,0 +1,402 @@
+"""Block benches of the error model, and the model against the transistors"""
+
+import argparse
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+from . import measure, stimulus
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+CODES = measure.CODES
+SLICES = [(c // 2, "lower" if c % 2 == 0 else "upper") for c in range(CODES)]
+
+# front_step sequence: each level is preceded by a full-scale step or by itself
+STEP_POINTS = np.array([-0.30, 0.01, 0.01, 0.30, 0.30, -0.01, -0.01, -0.15, -0.15, 0.15, 0.15])
+SETTLED = (0, 8, 6, 2, 10, 4)
+STEPS = ((1, 2), (5, 6))
+
+BISECTION_STEPS = 9
+TRIAL_SPAN_V = 0.04
+
+
+class BenchError(RuntimeError):
+    """A block bench did not run or its output can't be read."""
+
+
+# Decks
+
+def kit_cell(name):
+    """A standard cell's subcircuit from the kit, for the clock buffer that the converter benches drive CLK with."""
+    path = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    if not path.is_file():
+        raise BenchError(f"{path}: no standard-cell netlist")
+    found = re.search(rf"^\.subckt {name}\b.*?^\.ends\b.*?$", path.read_text(), re.M | re.S | re.I)
+    if not found:
+        raise BenchError(f"{path}: no subcircuit {name}")
+    return found.group(0)
+
+
+def spiceinit(folder):
+    osdi = pathlib.Path(os.environ.get("PDK_ROOT", "/nonexistent"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    lines += [f"osdi {osdi / name}" for name in ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def write_deck(folder, name, body, header, netlist, top=False):
+    """Title line, then the corner's header, the listed cells, the clock buffer and the bench body."""
+    title, _, rest = body.partition("\n")
+    includes = [f".include {header}", f".include {netlist}"]
+    if top:
+        includes.append(f".include {ROOT / 'netlist' / 'harflash.sp'}")
+    text = "\n".join([title, *includes, kit_cell("sg13g2_buf_8"), rest])
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def run(folder, deck, outputs=()):
+    """Run one ngspice deck in folder; fail on a non-zero exit, an error line or a missing output."""
+    print(f"model_bench: running {deck.name}", file=sys.stderr)
+    log = folder / f"{deck.stem}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
+    for bad in ("Error", "error:", "Simulation interrupted", "Timestep too small", "redefinition of .subckt"):
+        if bad in text:
+            line = next(line for line in text.splitlines() if bad in line)
+            raise BenchError(f"{deck.name}: {line.strip()}")
+    for output in outputs:
+        if not (folder / output).is_file():
+            raise BenchError(f"{deck.name}: wrote no {output}")
+    return text
+
+
+def echoed(text, name):
+    """The number that a deck echoed as 'name = value'; a missing or unreadable one fails."""
+    found = re.findall(rf"^\"?{re.escape(name)} = ([^\s\"]+)\"?\s*$", text, re.M)
+    if len(found) != 1:
+        raise BenchError(f"the log holds {len(found)} lines '{name} = ...'")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BenchError(f"{name}: unreadable value {found[0]!r}") from None
+    if not np.isfinite(value):
+        raise BenchError(f"{name}: non-finite value")
+    return value
+
+
+def load_node(slice_index, node):
+    pair, half = SLICES[slice_index]
+    return f"v(xdut.xpair{pair}.x{half}.xcmp.{node})"
+
+
+# Static window currents in place
+
+def front_dc(folder, header, netlist):
+    nodes = [load_node(c, "xa") for c in range(CODES)] + [load_node(c, "xb") for c in range(CODES)]
+    body = (DECKS / "front_dc.sp").read_text().replace("@COPY_NODES@", " ".join(nodes))
+    deck = write_deck(folder, "front_dc", body, header, netlist, top=True)
+    run(folder, deck, ["front_dc.txt"])
+    return front_dc_params(folder / "front_dc.txt")
+
+
+def front_dc_params(path):
+    """Held input grid, each slice's copy-load voltage along it, and each slice's reference-load voltage."""
+    copy = [load_node(c, "xa") for c in range(CODES)]
+    reference = [load_node(c, "xb") for c in range(CODES)]
+    _, table = measure.read_wrdata(path, ["v(xdut.holdp)", "v(xdut.holdn)", *copy, *reference])
+    grid = table["v(xdut.holdp)"] - table["v(xdut.holdn)"]
+    if grid.size < 20 or np.any(np.diff(grid) <= 0):
+        raise BenchError(f"{path}: the held input does not rise along the sweep")
+    return {"grid_v": grid.tolist(),
+            "copy_v": [table[name].tolist() for name in copy],
+            "reference_v": [float(np.median(table[name])) for name in reference]}
+
+
+# Track-and-hold, kickback and memory after steps
+
+STEP_SAVES = ["v(clk)", "v(trk)", "v(cmp)", "v(vinp)", "v(vinn)", "v(holdp)", "v(holdn)", "v(tap7)", "v(tap9)",
+              "v(xcmp7.xa)", "v(xcmp8.xa)"]
+
+
+def front_step(folder, header, netlist):
+    times, values = stimulus.staircase(STEP_POINTS)
+    source = "\n".join([
+        "vinp inp_source 0 pwl(" + " ".join(f"{t * 1e9:.4f}n {stimulus.COMMON_MODE + v / 2:.6f}" for t, v in zip(times, values)) + ")",
+        "vinn inn_source 0 pwl(" + " ".join(f"{t * 1e9:.4f}n {stimulus.COMMON_MODE - v / 2:.6f}" for t, v in zip(times, values)) + ")"])
+    stop = stimulus.edge(stimulus.WARMUP + STEP_POINTS.size) + 0.5e-9
+    body = ((DECKS / "front_step.sp").read_text().replace("@INPUT@", source)
+            .replace("@FIRST_EDGE@", f"{(stimulus.FIRST_EDGE - 25e-12) * 1e9:.3f}n")
+            .replace("@SAVES@", " ".join(STEP_SAVES)).replace("@STOP@", f"{stop * 1e9:.1f}n"))
+    deck = write_deck(folder, "front_step", body, header, netlist)
+    run(folder, deck, ["front_step.txt"])
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    return front_step_params(folder / "front_step.txt", vdd)
+
+
+def front_step_params(path, vdd):
+    """Track time constant and time, aperture delay, pedestal, droop, tap kick and memory, from one record."""
+    if not np.isfinite(vdd):
+        raise BenchError("no supply voltage (SIGNOFF_VDD)")
+    time, wave = measure.read_wrdata(path, STEP_SAVES)
+    half = vdd / 2
+    edges = measure.crossings(time, wave["v(clk)"], half, "fall")
+    edges = edges[edges >= stimulus.judged_from()][:STEP_POINTS.size]
+    if edges.size != STEP_POINTS.size:
+        raise BenchError(f"{path}: {edges.size} sampling edges of {STEP_POINTS.size}")
+    trk_fall = measure.crossings(time, wave["v(trk)"], half, "fall")
+    trk_rise = measure.crossings(time, wave["v(trk)"], half, "rise")
+    cmp_rise = measure.crossings(time, wave["v(cmp)"], half, "rise")
+
+    def after(events, instant):
+        later = events[events > instant]
+        if later.size == 0:
+            raise BenchError(f"{path}: no event after {instant * 1e9:.2f} ns")
+        return float(later[0])
+
+    def before(events, instant):
+        earlier = events[events < instant]
+        if earlier.size == 0:
+            raise BenchError(f"{path}: no event before {instant * 1e9:.2f} ns")
+        return float(earlier[-1])
+
+    held = wave["v(holdp)"] - wave["v(holdn)"]
+    pin = wave["v(vinp)"] - wave["v(vinn)"]
+    signal = wave["v(xcmp8.xa)"] - wave["v(xcmp7.xa)"]
+    threshold = wave["v(tap9)"] - wave["v(tap7)"]
+    opened = np.array([after(trk_fall, edge) for edge in edges])
+    strobe = np.array([after(cmp_rise, edge) for edge in edges]) - 20e-12
+    pin_edge = measure.at(time, pin, edges)
+    held_open = measure.at(time, held, opened + 50e-12)
+    held_strobe = measure.at(time, held, strobe)
+    signal_strobe = measure.at(time, signal, strobe)
+    threshold_strobe = measure.at(time, threshold, strobe)
+
+    # track phase and the hold node's time constant after each full-scale step
+    track_start = np.array([before(trk_rise, edge) for edge in edges])
+    track_time = float(np.median(opened - track_start))
+    taus = []
+    for step, _ in STEPS:
+        start, end = track_start[step], opened[step]
+        window = (time >= start) & (time <= end)
+        first, last = float(held[window][0]), float(held_open[step])
+        points = [first + fraction * (last - first) for fraction in (1 - np.exp(-1), 1 - np.exp(-2))]
+        edge = "rise" if last > first else "fall"
+        found = [measure.crossings(time[window], held[window], level, edge) for level in points]
+        if any(times.size == 0 for times in found):
+            raise BenchError(f"{path}: the hold node does not settle in track phase {step}")
+        taus.append(float(found[1][0] - found[0][0]))
+
+    # pedestal at the settled levels
+    order = sorted(SETTLED, key=lambda index: held_strobe[index])
+    pedestal_grid = [float(held_open[index]) for index in order]
+    pedestal = [float(held_open[index] - pin_edge[index]) for index in order]
+
+    # droop, tap kick and memory from each step against the same level settled
+    slope = (signal_strobe[2] - signal_strobe[6]) / (held_strobe[2] - held_strobe[6])
+    if not np.isfinite(slope) or slope == 0:
+        raise BenchError(f"{path}: slices 7 and 8 do not respond about transition 8")
+    droop, kick, memory = [], [], []
+    for step, settled in STEPS:
+        change = held_open[step] - held_open[step - 1]
+        droop.append(((held_strobe[step] - held_open[step]) - (held_strobe[settled] - held_open[settled])) / change)
+        kick.append((threshold_strobe[step] - threshold_strobe[settled]) / change)
+        effective = (signal_strobe[step] - signal_strobe[settled]) / slope
+        memory.append((effective - (held_strobe[step] - held_strobe[settled])) / -change)
+    return {"track_time_s": track_time, "track_tau_s": float(np.mean(taus)),
+            "aperture_delay_s": float(np.median(opened - edges)),
+            "pedestal_grid_v": pedestal_grid, "pedestal_v": pedestal,
+            "droop_fraction": float(np.mean(droop)), "tap_kick_fraction": float(np.mean(kick)),
+            "memory_fraction": float(np.mean(memory))}
+
+
+# Comparator thresholds
+
+def comparator_control(vdd):
+    """Bisection of each comparator's trial difference, then its threshold as a load-voltage difference."""
+    lines = [".control", "option numdgt=7",
+             f"let low = 0 * vector({CODES}) - {TRIAL_SPAN_V}", f"let high = 0 * vector({CODES}) + {TRIAL_SPAN_V}",
+             f"repeat {BISECTION_STEPS}", "let middle = (low + high) / 2"]
+    for c in range(CODES):
+        lines += [f"let trial = middle[{c}]", f"alter vtrial{c} dc = $&trial"]
+    lines += ["tran 10p 2.45n 0 50p", f"meas tran strobe when v(pre_b)={vdd / 2} rise=1",
+              "if strobe < 1e-12", "echo \"error: no evaluate phase\"", "quit 1", "end",
+              "let read = strobe + 0.1n"]
+    for c in range(CODES):
+        lines += [f"meas tran flag{c} find v(flag{c}) at=$&read",
+                  # a flag at the trial means the copy is too large, so the threshold lies above it
+                  f"if flag{c} > {vdd / 2}", f"let low[{c}] = middle[{c}]", "else", f"let high[{c}] = middle[{c}]", "end"]
+    lines += ["destroy all", "end", "let threshold = (low + high) / 2"]
+    for c in range(CODES):
+        lines += [f"let trial = threshold[{c}]", f"alter vtrial{c} dc = $&trial"]
+    lines += ["op"]
+    for c in range(CODES):
+        lines += [f"let offset = v(xcmp{c}.xa) - v(xcmp{c}.xb)", f"let trial = threshold[{c}]",
+                  f"echo \"trial_{c} = $&trial\"", f"echo \"flag_offset_{c} = $&offset\""]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def comparators(folder, header, netlist, vdd):
+    body = (DECKS / "comparators.sp").read_text().replace("@CONTROL@", comparator_control(vdd))
+    deck = write_deck(folder, "comparators", body, header, netlist)
+    text = run(folder, deck)
+    trials = [echoed(text, f"trial_{c}") for c in range(CODES)]
+    if any(abs(abs(trial) - TRIAL_SPAN_V) < 1e-3 for trial in trials):
+        raise BenchError("a comparator's threshold lies at the end of the bisection span")
+    return {"flag_offset_v": [echoed(text, f"flag_offset_{c}") for c in range(CODES)]}
+
+
+# Noise estimate
+
+def noise(folder, header, netlist):
+    deck = write_deck(folder, "noise", (DECKS / "noise.sp").read_text(), header, netlist)
+    text = run(folder, deck)
+    return {"noise_rms_v": echoed(text, "noise_input_rms_v")}
+
+
+# Parameters of one corner and sample
+
+def parameters(folder):
+    """Run every block bench of the model in folder and gather the parameter set."""
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist or not pathlib.Path(header).is_file() or not pathlib.Path(netlist).is_file():
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and the cells")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not np.isfinite(vdd):
+        raise BenchError("no supply voltage (SIGNOFF_VDD)")
+    spiceinit(folder)
+    params = {"corner": os.environ.get("SIGNOFF_CORNER", "unknown"), "seed": int(os.environ.get("SIGNOFF_SEED", "0") or 0),
+              "vdd": vdd, "period_s": stimulus.PERIOD}
+    params |= front_dc(folder, header, netlist)
+    params |= front_step(folder, header, netlist)
+    params |= comparators(folder, header, netlist, vdd)
+    params |= noise(folder, header, netlist)
+    params |= {"latch_offset_v": [0.0] * (CODES - 1), "unresolved_band_v": 0.0,
+               "unresolved_codes": unresolved_codes()}
+    (folder / "params.json").write_text(json.dumps(params, indent=1))
+    return params
+
+
+def unresolved_codes():
+    """Code read when rows k-1 and k rise together: the OR of their Gray words, decoded."""
+    codes = []
+    for k in range(1, CODES):
+        gray = (k - 1) ^ ((k - 1) >> 1) | k ^ (k >> 1)
+        binary = 0
+        while gray:
+            binary ^= gray
+            gray >>= 1
+        codes.append(binary)
+    return codes
+
+
+# Model against transistors
+
+def model_transitions(params_path):
+    """The model's fifteen static transitions, in volts, from its own command line."""
+    result = subprocess.run([sys.executable, "-m", "model", "transitions", str(params_path)], cwd=ROOT,
+                            capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model exited with {result.returncode}")
+    values = {}
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"transition_(\d+) = (\S+)", line.strip())
+        if not found:
+            raise BenchError(f"the model printed an unreadable line {line!r}")
+        values[int(found.group(1))] = float(found.group(2))
+    if sorted(values) != list(range(1, CODES)):
+        raise BenchError("the model did not print transitions 1 to 15")
+    return np.array([values[k] for k in range(1, CODES)])
+
+
+def converter_deck(folder, points, header, netlist):
+    """The converter bench on the given points, written as scripts/benches.py writes the transitions bench."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import benches
+    body = benches.HEADER.format(title="harflash at the model's transitions", include="netlist/harflash.sp",
+                                 sources=benches.sources(), input=benches.staircase_input(points))
+    body = "\n".join(line for line in body.splitlines() if not line.startswith((".include", ".param", "* Generated")))
+    body += benches.waves(points.size)
+    return write_deck(folder, "converter", body, header, netlist, top=True)
+
+
+def agreement(folder):
+    params = parameters(folder)
+    transitions = model_transitions(folder / "params.json")
+    for k, value in enumerate(transitions, 1):
+        print(f"model_bench: model transition {k:2d} at {value * 1e3:+8.2f} mV", file=sys.stderr)
+    points = stimulus.agreement_points(transitions)
+    deck = converter_deck(folder, points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+    run(folder, deck, ["wave.txt"])
+    from . import post
+    time, table = measure.read_wrdata(folder / "wave.txt", list(post.COLUMNS.values()))
+    waves = {key: table[name] for key, name in post.COLUMNS.items()}
+    found = measure.conversions(time, waves, params["vdd"], start=stimulus.judged_from())
+    if found.vin.size < points.size:
+        raise BenchError(f"{found.vin.size} conversions read out of {points.size}; the record is cut short")
+    record = measure.Record(found.vin[:points.size], found.code[:points.size], found.valid[:points.size])
+    for index, (vin, code, valid) in enumerate(zip(record.vin, record.code, record.valid)):
+        print(f"model_bench: conversion {index:2d} vin {vin * 1e3:+8.2f} mV code {code:2d}{'' if valid else ' invalid'}", file=sys.stderr)
+    gaps = measure.agreement_gaps(record, transitions, stimulus.AGREEMENT_OFFSETS)
+    for k, gap in enumerate(gaps, 1):
+        print(f"model_bench: transition {k:2d} within {gap:.2f} LSB of the model", file=sys.stderr)
+    return {"transition_gap_max_lsb": float(gaps.max()), "invalid_conversions": int(np.sum(~record.valid))}
+
+
+def model_figures(folder):
+    """The model's figures on the sample's own parameters."""
+    parameters(folder)
+    result = subprocess.run([sys.executable, "-m", "model", "figures", str(folder / "params.json")], cwd=ROOT,
+                            capture_output=True, text=True)
+    sys.stderr.write(result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"the model exited with {result.returncode}")
+    values = {}
+    for line in result.stdout.splitlines():
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        if not found or not np.isfinite(float(found.group(2))):
+            raise BenchError(f"the model printed an unreadable line {line!r}")
+        values[found.group(1)] = float(found.group(2))
+    if "sndr_db" not in values:
+        raise BenchError("the model printed no sndr_db")
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["params", "model", "agreement"])
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args()
+    folder = pathlib.Path(args.dir)
+    try:
+        if args.mode == "params":
+            params = parameters(folder)
+            values = {}
+            for key in ("track_tau_s", "aperture_delay_s", "droop_fraction", "tap_kick_fraction", "memory_fraction", "noise_rms_v"):
+                print(f"model_bench: {key} {params[key]:.4g}", file=sys.stderr)
+        elif args.mode == "model":
+            values = model_figures(folder)
+        else:
+            values = agreement(folder)
+    except (BenchError, measure.MeasureError, ValueError, OSError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
