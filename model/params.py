@@ -118,7 +118,7 @@ def _convert(name, kind, length, value, where):
     if kind == "curves":
         if not isinstance(value, (list, tuple, np.ndarray)) or len(value) != length:
             raise ParamsError(f"{where}: {name} must be a list of {length} curves")
-        return np.array([_numbers(f"{name}[{index}]", curve, None, where) for index, curve in enumerate(value)], dtype=object)
+        return [_numbers(f"{name}[{index}]", curve, None, where) for index, curve in enumerate(value)]
     raise AssertionError(kind)
 
 
@@ -147,7 +147,7 @@ def from_dict(data, where="parameter set"):
     for index, curve in enumerate(values["copy_v"]):
         if curve.size != points:
             raise ParamsError(f"{where}: copy_v[{index}] holds {curve.size} values, not the {points} of grid_v")
-    values["copy_v"] = np.vstack(list(values["copy_v"]))
+    values["copy_v"] = np.vstack(values["copy_v"])
 
     # ranges
     for name in ("vdd", "period_s", "track_time_s", "track_tau_s"):
