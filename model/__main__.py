@@ -54,7 +54,7 @@ def sweep_command(arguments):
     frequencies = [figures.RATE_HZ * figures.coherent_cycles(frequency, figures.SINE_LENGTH) / figures.SINE_LENGTH
                    for frequency in SWEEP_HZ]
 
-    # SNDR of each sample against frequency
+    # Measure each sample's SNDR against frequency
     table = []
     for path, parameters in zip(arguments.params, samples):
         progress(f"model: sine sweep of {path}")
@@ -65,7 +65,7 @@ def sweep_command(arguments):
     for column, frequency in enumerate(frequencies):
         print(f"{frequency / 1e6:.3f} " + " ".join(f"{value:.3f}" for value in table[:, column]) + f" {worst[column]:.3f}")
 
-    # plots of the sample that is worst at 100 MHz
+    # Record the plots of the sample that is worst at 100 MHz
     index = int(np.argmin(table[:, SWEEP_HZ.index(100e6)]))
     print(f"sndr_db_worst_100mhz = {worst[SWEEP_HZ.index(100e6)]:.3f}")
     parameters = samples[index]

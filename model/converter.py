@@ -14,7 +14,7 @@ class ModelError(ValueError):
     """The model can't convert the given input."""
 
 
-# Track-and-hold
+# Track and hold the input
 
 def sampling_instants(params, count, warmup=WARMUP):
     """Sampling edges n T for n = -warmup .. count - 1, and the instants t_n = n T + t_ap at which the hold starts."""
@@ -80,7 +80,7 @@ def track_and_hold(params, response, share, initial=0.0):
     return tracked, held
 
 
-# Disturbances at the decision
+# Disturb the decision
 
 def droop(params, step):
     """Change of the held value at the decision: +droop_fraction x (h_n - h_{n-1})."""
@@ -112,7 +112,7 @@ def effective_input(params, held, previous, rng=None):
     return value
 
 
-# Slices and latches
+# Decide in the slices and latches
 
 def copies(params, vin):
     """Copy load voltage of each slice at each input, (16, n), interpolated on the static sweep."""
@@ -151,7 +151,7 @@ def rows(flag, upper_wins, lower_wins):
     return flag & left & right
 
 
-# ROM and register
+# Read out through the ROM and register
 
 def gray(code):
     return np.asarray(code) ^ (np.asarray(code) >> 1)
@@ -206,7 +206,7 @@ def static_codes(params, vin):
     return binary(word), valid
 
 
-# Whole converter
+# Convert a whole record
 
 def front_end(params, source, count, rng=None, warmup=WARMUP):
     """Input at each sampling edge, held value and effective input of each conversion, warm-up included."""

@@ -21,7 +21,7 @@ SCAN_STEP_V = 0.25e-3
 BISECTIONS = 40
 
 
-# Sine records
+# Convert coherent sines
 
 def coherent_cycles(frequency, length, rate=RATE_HZ):
     """Whole cycle count nearest frequency x length / rate that is coprime with length and below Nyquist."""
@@ -53,11 +53,11 @@ def spectrum_dbfs(record):
     values = measure.levels(record.code)
     amplitude = np.abs(np.fft.rfft(values - values.mean()))[1:] * 2 / values.size
     frequency = np.arange(1, amplitude.size + 1) * RATE_HZ / values.size
-    # clip to keep log10 finite in empty bins
+    # Clip empty bins so that log10 stays finite
     return frequency, 20 * np.log10(np.maximum(amplitude, 1e-12) / (FULL_SCALE / 2))
 
 
-# Slow ramp
+# Convert a slow ramp
 
 def ramp_record(params, steps_per_lsb=RAMP_STEPS_PER_LSB, span=RAMP_SPAN_V, rng=None):
     """Record of a slow ramp from -span to +span through the whole dynamic model."""
@@ -75,7 +75,7 @@ def dnl_abs_max_lsb(params, rng=None):
     return finite(float(np.max(dnl_by_code(params, rng))), "DNL")
 
 
-# Static transitions
+# Find the static transitions
 
 def transitions(params):
     """The fifteen static transitions in volts of input, with memory and noise off.
@@ -126,7 +126,7 @@ def static_dnl(transition_volts):
     return np.diff(np.asarray(transition_volts, float)) / LSB - 1
 
 
-# Checks
+# Check figures
 
 def finite(value, name):
     if not math.isfinite(value):

@@ -12,7 +12,7 @@ from harflash.measure import CODES, LSB
 SLICES = CODES
 LATCHES = CODES - 1
 
-# key: (kind, length); a length of "grid" or "pedestal" follows that grid's own length
+# Give each key its kind and length. The length "pedestal" is that of pedestal_grid_v.
 KEYS = {
     "corner": ("str", None),
     "seed": ("int", None),
@@ -69,7 +69,7 @@ class Params:
         return from_dict({**to_dict(self), **changes}, "changed parameter set")
 
 
-# Checks of single values
+# Check single values
 
 def _number(name, value, where):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
@@ -122,7 +122,7 @@ def _convert(name, kind, length, value, where):
     raise AssertionError(kind)
 
 
-# Whole sets
+# Check whole sets
 
 def from_dict(data, where="parameter set"):
     """Check a parameter dictionary and return its Params."""
@@ -140,7 +140,7 @@ def from_dict(data, where="parameter set"):
             length = values["pedestal_grid_v"].size
         values[name] = _convert(name, kind, length, data[name], where)
 
-    # grids and curves on them
+    # Check grids and the curves on them
     _ascending("grid_v", values["grid_v"], where)
     _ascending("pedestal_grid_v", values["pedestal_grid_v"], where)
     points = values["grid_v"].size
@@ -149,7 +149,7 @@ def from_dict(data, where="parameter set"):
             raise ParamsError(f"{where}: copy_v[{index}] holds {curve.size} values, not the {points} of grid_v")
     values["copy_v"] = np.vstack(values["copy_v"])
 
-    # ranges
+    # Check ranges
     for name in ("vdd", "period_s", "track_time_s", "track_tau_s"):
         if values[name] <= 0:
             raise ParamsError(f"{where}: {name} must be positive")
@@ -186,7 +186,7 @@ def save(params, path):
     pathlib.Path(path).write_text(json.dumps(to_dict(params), indent=1) + "\n")
 
 
-# Ideal converter
+# Build an ideal converter
 
 def ideal(peak_v=0.2, width_lsb=1.0, span_v=0.34, step_v=0.005, tau_s=1e-13):
     """An ideal converter.
