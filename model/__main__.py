@@ -84,10 +84,12 @@ def sweep_command(arguments):
         "samples": len(samples),
         "sndr_vs_frequency": {
             "frequency_hz": frequencies,
-            "sndr_db": {f"{parameters.corner}/{parameters.seed}": row.tolist() for parameters, row in zip(samples, table)},
+            "samples": [{"file": pathlib.Path(path).name, "corner": sample.corner, "seed": sample.seed, "sndr_db": row.tolist()}
+                        for path, sample, row in zip(arguments.params, samples, table)],
             "worst_db": worst.tolist(),
         },
-        "spectrum_100mhz": {"sample": f"{parameters.corner}/{parameters.seed}", "frequency_hz": spectrum_hz.tolist(), "dbfs": spectrum.tolist()},
+        "worst_sample": {"file": pathlib.Path(arguments.params[index]).name, "corner": parameters.corner, "seed": parameters.seed},
+        "spectrum_100mhz": {"frequency_hz": spectrum_hz.tolist(), "dbfs": spectrum.tolist()},
         "transfer": {"vin_v": ramp.vin.tolist(), "code": ramp.code.tolist()},
         "dnl_by_code": {"code": list(range(1, dnl.size + 1)), "dnl_lsb": dnl.tolist()},
         "yield_035": shares[0.35],
@@ -112,8 +114,8 @@ def main(argv=None):
     command.add_argument("params", nargs="+")
     command.add_argument("--out", required=True)
     command.set_defaults(run=sweep_command)
-    for command in commands.choices.values():
-        command.add_argument("--seed", type=int, default=None, help="noise seed, by default the parameter file's seed")
+    for name in ("figures", "sweep"):
+        commands.choices[name].add_argument("--seed", type=int, default=None, help="noise seed, by default the parameter file's seed")
 
     arguments = parser.parse_args(argv)
     try:

@@ -362,6 +362,8 @@ def test_command_line_sweep(tmp_path):
     assert results["yield_035"] == results["yield_025"] == 1.0
     sweep = results["sndr_vs_frequency"]
     assert len(sweep["frequency_hz"]) == len(sweep["worst_db"]) == 7
+    assert [sample["seed"] for sample in sweep["samples"]] == [0, 0]
+    assert sweep["samples"][1]["sndr_db"] == sweep["worst_db"]
     assert sweep["worst_db"][5] == pytest.approx(25.89, abs=0.05)
     spectrum = results["spectrum_100mhz"]
     assert max(spectrum["dbfs"]) == pytest.approx(-0.5, abs=0.1)

@@ -58,6 +58,18 @@ CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints 
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
+## Error model
+
+The package model/ converts any input through a behavioural copy of the converter, so that you can read SNDR, DNL and the transitions of one corner and mismatch sample without a circuit simulation. Each conversion tracks the input through the single pole of the track-and-hold from the previous held value, adds the pedestal, and disturbs the held value by the droop, the tap kick, the memory of the previous step and the noise. The slices then flag, the latches pick between neighbours, and the Gray words of the rows that rose are ORed into the register. Every figure comes from the JSON parameter file that you give, which holds one corner and one mismatch sample.
+
+| command | output |
+|---|---|
+| `python3 -m model figures PARAMS.json` | sndr_db (-0.5 dBFS, 100 MHz, 4096 samples), dnl_abs_max_lsb (slow ramp), transitions_ok (0.35 LSB), transition_error_max_lsb and noise_rms_lsb_estimate |
+| `python3 -m model transitions PARAMS.json` | the fifteen static transitions in volts |
+| `python3 -m model sweep PARAMS.json ... --out DIR` | SNDR from 10 to 125 MHz for each sample, the transition yield at 0.35 and 0.25 LSB over 1000 draws, and DIR/model_results.json for the plots |
+
+Note that the pedestal is looked up at the tracked value just before the switch opens, and the next track phase starts from the held value with its pedestal. A record starts from 0 V held and code 0 in the register, and two warm-up conversions are left out of it. The yield draws every transition on its own from its mean and sigma across the samples, so it needs two samples or more. The noise is drawn from the parameter file's seed unless you give `--seed`. An ideal parameter set (tests/cases/model_ideal.json) reads 25.89 dB, a DNL of 1/64 LSB (the ramp step) and transitions within 1 uV of ideal.
+
 ## Ports
 
 | port | direction | description |
