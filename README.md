@@ -91,6 +91,7 @@ Note that the pedestal is looked up at the tracked value just before the switch 
 | review/ | block testbenches of the design review, run by hand with scripts/run_deck.py |
 | harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
 | scripts/ | gm/ID tables, sizing, bench writer, review runner |
+| model/ | the error model and its command line |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | layout/ | the gdstk script that draws the slice pair from its netlist |
 | doc/ | design notes, the design review record and the layout picture |
