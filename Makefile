@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model clean
 
 all: deps tables sizing benches
 
@@ -52,6 +52,12 @@ review:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) scripts/review.py --crossings --jobs 4
+
+# the error model on ten mismatch samples at slow_cold, outside CI: SNDR against frequency and yield
+# signoff sim exits non-zero while a row is open, so the sweep goes on to read every sample it left
+model: deps
+	-signoff sim signoff/harflash.toml model --corner slow_cold --out build/model-runs
+	$(PYTHON) -m model sweep build/model-runs/spec/model/slow_cold_sample_*/params.json --out build/model
 
 clean:
 	rm -rf build spec
