@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings logic flow clean
 
 all: deps tables sizing benches
 
@@ -52,6 +52,14 @@ review:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) scripts/review.py --crossings --jobs 4
+
+# the output logic's bench in Icarus and ngspice
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+# the output logic through the stock flow to routing, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build spec
