@@ -198,6 +198,12 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 3. Switches of 1 um: +36.8% and -30%.
 4. A compensating capacitor from an inverted FLAG_B edge onto IWG: a 2 fF MIM capacitor gave the best figures (+19.4% and -30.1% at slow_cold, +38.7% and -27.4% at fast_cold, at most 0.8% left at a strobe, codes at slow_cold and fast_cold without error, 5.449 mW at typ), and a 1u/0.25u MOS capacitor +24.7% and -29.7%. Neither changed the wrong and missing flags of slice_step, which come from settling, and a capacitor driven from FLAG directly arrived one gate early and doubled the peak. The comparator was left as it was.
 
+**logic_setup_slack (0 ns).** flow/constraint.sdc takes the planned slow timing: the ROM rows are valid 2.1 ns after the sampling edge and OCK rises at 2.6 ns, so the rows arrive 0.5 ns before OCK, and they are held 0.15 ns after it. Each attempt is a run of `make flow`, timed at the slow Liberty corner (1.08 V, 125 C) with a 5% derate and 50 ps of clock uncertainty.
+1. The stock flow with buffers on every port: -0.48 ns. The worst path runs from G3 through the input buffer, two XNORs and the hold mux into D1 (0.77 ns), against a setup time of 0.19 ns.
+2. Output buffers only, because the rows come straight from the ROM as in the transistor view: -0.40 ns. Hold reads +0.13 ns at the fast corner and the router leaves no violation.
+3. A scratch variant that registers the Gray word and decodes it after the flops (the same codes at D, the logic bench and the vector test pass): -0.14 ns. What is left is V through the select of four muxes (0.44 ns) and the setup time, so the planned 0.5 ns is too short for a flop with a hold mux at this corner. The variant was not kept, because the transistor view decodes ahead of the flops.
+   The clock generator as built raises OCK 2.97 ns after the sampling edge at slow_cold (review/clock_gen_timing.sp), 0.37 ns later than planned, and the rows reset 0.25 ns after OCK. Timed again on the routed layout of attempt 2 with the rows 0.87 ns ahead of OCK, the worst setup slack reads -0.03 ns. The input delays must come from measured ROM and OCK times at the slow corners before the row can be met.
+
 **Boost peak at fast_cold_wcs.** The NMOS switch gates peak at 1.51 V at fast_cold and 1.53 V at fast_cold_wcs after each kick (review/track_hold_dc.sp). Boost capacitors of 2.0 um instead of 2.3 um lowered the peak only to 1.49 and 1.51 V, and the track time constant at 0.60 V per side grew to 0.39 ns at slow_cold and 0.43 ns at slow_cold_bcs (0.35 ns there with 2.3 um), so the capacitors were kept at 2.3 um and the crossing stays listed.
 
 **Both rows at the ROM at fast_cold (DR8).** review/backend_chain.sp at fast_cold reads code 8 for every current difference from +5% to -5% between slices 7 and 8, because PRE_B follows DEC by only 0.27 ns there and both rows are still high when the ROM evaluates. Two more strobe stages before PRE_B (0.37 ns after DEC at fast_cold, 0.74 ns at slow_hot) changed nothing: with a 5% difference the losing latch node still sat at 0.77 V at the evaluation, against the sense threshold of about 0.42 V, so the latch itself resolves too slowly at fast_cold, where the copy currents are twice those of slow_cold. The stages were taken out again, and the case stays listed (review_dr8).
