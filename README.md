@@ -58,6 +58,8 @@ CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints 
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
+The output logic (Gray decoder, hold mux and the four flops of output_register) is also written as RTL in rtl/output_logic.sv. `make logic` runs its self-checking testbench and its reset test in Icarus, then drives the RTL and the transistor register in ngspice with one vector list and counts the conversions where their codes differ. `make flow` takes the RTL through the kit's stock OpenROAD flow to routing in build/flow and times the routed block at the slow and fast Liberty corners. Both print their figures as `name = number`, and signoff runs them as the benches logic_bench and flow.
+
 ## Ports
 
 | port | direction | description |
@@ -80,6 +82,9 @@ Other targets: `make sizing` prints every sized device with its reason, `make la
 | harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
 | scripts/ | gm/ID tables, sizing, bench writer, review runner |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
+| rtl/ | the output logic as synthesisable SystemVerilog |
+| tb/ | the Icarus testbenches of the output logic |
+| flow/ | the output logic's flow configuration, constraints and timing script |
 | layout/ | the gdstk script that draws the slice pair from its netlist |
 | doc/ | design notes, the design review record and the layout picture |
 
