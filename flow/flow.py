@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output logic through the stock flow to routing, then its timing at the slow and fast corners"""
+"""Output logic through the stock flow"""
 
 import argparse
 import os

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Output logic bench: the RTL against its model, its reset and the transistor view"""
+"""Output logic bench"""
 
 import argparse
 import os

@@ -80,7 +80,7 @@ The output logic (Gray decoder, hold mux and the four flops of output_register) 
 | benches/ | the ngspice decks that signoff runs. Most are written by scripts/benches.py from harflash/stimulus.py |
 | review/ | block testbenches of the design review, run by hand with scripts/run_deck.py |
 | harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
-| scripts/ | gm/ID tables, sizing, bench writer, review runner |
+| scripts/ | gm/ID tables, sizing, bench writer, review runner, logic bench |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | rtl/ | the output logic as synthesisable SystemVerilog |
 | tb/ | the Icarus testbenches of the output logic |
