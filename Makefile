@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model logic flow clean
 
 all: deps tables sizing benches
 
@@ -58,6 +58,14 @@ crossings:
 model: deps
 	-signoff sim signoff/harflash.toml model --corner slow_cold --out build/model-runs
 	$(PYTHON) -m model sweep build/model-runs/spec/model/slow_cold_sample_*/params.json --out build/model
+
+# the output logic's bench in Icarus and ngspice
+logic:
+	$(PYTHON) scripts/logic_bench.py
+
+# the output logic through the stock flow to routing, in build/flow
+flow:
+	$(PYTHON) flow/flow.py
 
 clean:
 	rm -rf build spec

@@ -70,6 +70,8 @@ The package model/ converts any input through a behavioural copy of the converte
 
 Note that the pedestal is looked up at the tracked value just before the switch opens, and the next track phase starts from the held value with its pedestal. A record starts from 0 V held and code 0 in the register, and two warm-up conversions are left out of it. The yield draws every transition on its own from its mean and sigma across the samples, so it needs two samples or more. The noise is drawn from the parameter file's seed unless you give `--seed`. An ideal parameter set (tests/cases/model_ideal.json) reads 25.89 dB, a DNL of 1/64 LSB (the ramp step) and transitions within 1 uV of ideal.
 
+The output logic (Gray decoder, hold mux and the four flops of output_register) is also written as RTL in rtl/output_logic.sv. `make logic` runs its self-checking testbench and its reset test in Icarus, then drives the RTL and the transistor register in ngspice with one vector list and counts the conversions where their codes differ. `make flow` takes the RTL through the kit's stock OpenROAD flow to routing in build/flow and times the routed block at the slow and fast Liberty corners. Both print their figures as `name = number`, and signoff runs them as the benches logic_bench and flow.
+
 ## Ports
 
 | port | direction | description |
@@ -90,9 +92,12 @@ Note that the pedestal is looked up at the tracked value just before the switch 
 | benches/ | the ngspice decks that signoff runs. Most are written by scripts/benches.py from harflash/stimulus.py |
 | review/ | block testbenches of the design review, run by hand with scripts/run_deck.py |
 | harflash/ | the measurements (DNL, transitions, code error, SNDR, decision time), the bench stimuli and the bench post script |
-| scripts/ | gm/ID tables, sizing, bench writer, review runner |
+| scripts/ | gm/ID tables, sizing, bench writer, review runner, logic bench |
 | model/ | the error model and its command line |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
+| rtl/ | the output logic as synthesisable SystemVerilog |
+| tb/ | the Icarus testbenches of the output logic |
+| flow/ | the output logic's flow configuration, constraints and timing script |
 | layout/ | the gdstk script that draws the slice pair from its netlist |
 | doc/ | design notes, the design review record and the layout picture |
 
