@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings overdrive power_share plots clean
 
 all: deps tables sizing benches
 
@@ -52,6 +52,22 @@ review:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings:
 	$(PYTHON) scripts/review.py --crossings --jobs 4
+
+# decision time of the slice pair at five overdrives, slow_cold, into doc/decision_overdrive.csv
+overdrive:
+	$(PYTHON) scripts/overdrive.py --jobs 2
+
+# power of each block group at typ into doc/power_share.csv
+power_share:
+	$(PYTHON) scripts/power_share.py
+
+# datasheet plots in doc and its tables on the terminal, from a signoff run, the error model and the codes bench at typ
+VALUES ?= build/signoff/harflash/spec/values.csv
+MODEL ?= build/model/model_results.json
+WAVE ?= build/signoff/harflash/spec/codes/typ/wave.txt
+plots:
+	$(PYTHON) scripts/plots.py --values $(VALUES) --model $(MODEL) --wave $(WAVE) \
+		--overdrive doc/decision_overdrive.csv --power doc/power_share.csv
 
 clean:
 	rm -rf build spec
