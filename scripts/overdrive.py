@@ -73,7 +73,7 @@ def main():
 
     commit = subprocess.run(["git", "log", "-1", "--format=%h", "--", "netlist", "scripts/benches.py", "harflash/stimulus.py", "signoff"],
                             cwd=ROOT, capture_output=True, text=True).stdout.strip()
-    lines = [f"# written by scripts/overdrive.py from pair_decision at {CORNER}, schematic of commit {commit}, signoff sim with signoff/harflash.toml",
+    lines = [f"# written by scripts/overdrive.py: signoff sim of pair_decision at {CORNER}, schematic of commit {commit}",
              "overdrive_mv,decision_ns"]
     lines += [f"{overdrive:g},{decision:.4g}" for overdrive, decision in results]
     pathlib.Path(args.out).write_text("\n".join(lines) + "\n")
