@@ -34,8 +34,9 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def save(figure, folder, name, footer):
-    figure.text(0.01, 0.01, f"{footer}. Made by scripts/plots.py.", fontsize=6.5, color="0.35")
+def save(figure, folder, name, source, path):
+    figure.text(0.01, 0.035, f"{source}.", fontsize=6.5, color="0.35")
+    figure.text(0.01, 0.008, f"Made by scripts/plots.py from {shown(path)}.", fontsize=6.5, color="0.35")
     path = pathlib.Path(folder) / name
     figure.savefig(path, dpi=DPI, metadata={"Software": None})
     plt.close(figure)
@@ -67,7 +68,7 @@ def characteristics(path):
 
 def model_plots(path, folder):
     model = datasheet.read_model(path)
-    footer = f"Error model, {shown(path)}"
+    footer = "Error model"
     made = []
 
     # transfer curve against the ideal quantizer
@@ -79,7 +80,7 @@ def model_plots(path, folder):
     axes.set_ylabel("output code")
     axes.set_yticks(range(0, measure.CODES, 3))
     axes.legend(loc="upper left", fontsize=8)
-    made.append(save(figure, folder, "transfer.png", footer))
+    made.append(save(figure, folder, "transfer.png", footer, path))
 
     # DNL of each code
     figure, axes = new_figure("DNL by code")
@@ -92,7 +93,7 @@ def model_plots(path, folder):
     axes.set_ylabel("DNL (LSB)")
     axes.set_ylim(-0.7, 0.7)
     axes.legend(loc="upper right", fontsize=8)
-    made.append(save(figure, folder, "dnl.png", footer))
+    made.append(save(figure, folder, "dnl.png", footer, path))
 
     # SNDR of each sample and the worst
     worst, which = datasheet.worst_sndr(model["sndr_db"])
@@ -107,7 +108,7 @@ def model_plots(path, folder):
     axes.set_xlim(0, max(130, megahertz.max() + 5))
     axes.set_ylim(min(SNDR_LIMIT_DB, worst.min()) - 1, max(SNDR_LIMIT_DB, model["sndr_db"].max()) + 1)
     axes.legend(loc="lower left", fontsize=8)
-    made.append(save(figure, folder, "sndr_frequency.png", footer))
+    made.append(save(figure, folder, "sndr_frequency.png", footer, path))
 
     # spectrum of the 100 MHz input
     figure, axes = new_figure("Output spectrum, 100 MHz input")
@@ -117,7 +118,7 @@ def model_plots(path, folder):
     axes.set_xlim(0, model["bin_hz"].max() / 1e6)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("power (dBFS)")
-    made.append(save(figure, folder, "spectrum_100mhz.png", footer))
+    made.append(save(figure, folder, "spectrum_100mhz.png", footer, path))
 
     print(f"\nError model ({shown(path)}): {model['samples']} samples, transitions within 0.35 LSB in "
           f"{model['yield_035']:.0%}, within 0.25 LSB in {model['yield_025']:.0%}\n")
@@ -144,7 +145,7 @@ def overdrive_plot(path, folder):
     axes.set_ylabel("sampling edge to valid row (ns)")
     axes.set_ylim(0, max(2.5, decision.max() + 0.3))
     axes.legend(loc="lower left", fontsize=8)
-    made = save(figure, folder, "decision_overdrive.png", f"Schematic, {shown(path)}")
+    made = save(figure, folder, "decision_overdrive.png", "Schematic, " + generator.removeprefix("written by "), path)
     print(f"\nDecision time against overdrive ({generator})\n")
     print("| overdrive | decision time |\n|---|---|")
     for value, time in zip(overdrive, decision):
@@ -170,7 +171,7 @@ def power_plot(path, folder):
     axes.set_xlim(0, power.max() * 1.15)
     axes.set_xlabel("power (mW)")
     axes.grid(False, axis="y")
-    made = save(figure, folder, "power_share.png", f"Schematic, {shown(path)}")
+    made = save(figure, folder, "power_share.png", "Schematic, " + generator.removeprefix("written by ").split(";")[0], path)
     print(f"\nPower by block ({generator})\n")
     print("| block | power |\n|---|---|")
     for name, value in zip(reversed(names), reversed(power)):
@@ -181,7 +182,7 @@ def power_plot(path, folder):
 
 # Timing of CLK, DCLK and D
 
-def timing_plot(path, folder, vdd, conversion=8, periods=4):
+def timing_plot(path, folder, vdd, run=None, conversion=8, periods=4):
     time, waves = measure.read_wrdata(path, WAVE_NAMES)
     start = stimulus.judged_from() + conversion * stimulus.PERIOD
     edge, rise, fall = datasheet.latency_marks(time, waves["v(clk)"], waves["v(dclk)"], vdd, start)
@@ -219,7 +220,7 @@ def timing_plot(path, folder, vdd, conversion=8, periods=4):
     axes.annotate("", xy=((fall - edge) * 1e9, top), xytext=(0, top),
                   arrowprops={"arrowstyle": "<->", "color": "C3", "linewidth": 0.9})
     axes.text((fall - edge) * 1e9 / 2, top + 0.08, f"{(fall - edge) * 1e9:.2f} ns", ha="center", fontsize=8, color="C3")
-    made = save(figure, folder, "timing.png", f"Schematic, {shown(path)}")
+    made = save(figure, folder, "timing.png", "Schematic" + (f", {run}" if run else ""), path)
     print(f"\nTiming (codes bench at typ, {shown(path)}): sampling edge at {edge * 1e9:.3f} ns, DCLK rises "
           f"{(rise - edge) * 1e9:.3f} ns and the code is read {(fall - edge) * 1e9:.3f} ns after it, a latency of {latency} conversions")
     return [made]
@@ -233,6 +234,7 @@ def main():
     parser.add_argument("--overdrive", help="decision time against overdrive (doc/decision_overdrive.csv)")
     parser.add_argument("--power", help="power by block group (doc/power_share.csv)")
     parser.add_argument("--vdd", type=float, default=1.2, help="supply of the wave's run")
+    parser.add_argument("--wave-run", help="the run that wrote the wave, for the timing diagram's footer")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for the PNG files")
     args = parser.parse_args()
     print("plots: making the datasheet's plots and tables", flush=True)
@@ -242,7 +244,7 @@ def main():
              (args.model, "model plots", lambda path: model_plots(path, args.out)),
              (args.overdrive, "decision time plot", lambda path: overdrive_plot(path, args.out)),
              (args.power, "power plot", lambda path: power_plot(path, args.out)),
-             (args.wave, "timing diagram", lambda path: timing_plot(path, args.out, args.vdd))]
+             (args.wave, "timing diagram", lambda path: timing_plot(path, args.out, args.vdd, args.wave_run))]
     pathlib.Path(args.out).mkdir(parents=True, exist_ok=True)
     made, left_out = [], []
     for path, what, step in steps:
