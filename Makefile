@@ -65,8 +65,9 @@ power_share:
 VALUES ?= build/signoff/harflash/spec/values.csv
 MODEL ?= build/model/model_results.json
 WAVE ?= build/signoff/harflash/spec/codes/typ/wave.txt
+WAVE_RUN ?= signoff run of signoff/harflash.toml, codes at typ
 plots:
-	$(PYTHON) scripts/plots.py --values $(VALUES) --model $(MODEL) --wave $(WAVE) \
+	$(PYTHON) scripts/plots.py --values $(VALUES) --model $(MODEL) --wave $(WAVE) --wave-run "$(WAVE_RUN)" \
 		--overdrive doc/decision_overdrive.csv --power doc/power_share.csv
 
 clean:

@@ -35,7 +35,9 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | sndr, model_agreement: error model | | | | | | not built |
 | logic rows: RTL bench, reset test and flow | | | | | | not built |
 
-The power divides as follows at typ (review/power_share.sp on the committed blocks, the configuration's options, 5.43 mW from VDD): slices 4.45 mW, clock generation 0.60 mW, track-and-hold 0.11 mW, bias 0.07 mW, register 0.07 mW, ROM 0.06 mW, reference 0.03 mW and latches 0.01 mW. The ladder draws about 0.03 mW from the reference pins, which the power bench adds.
+The power divides as follows at typ (review/power_share.sp on the committed blocks, the configuration's options, 5.43 mW from VDD): slices 4.45 mW, clock generation 0.60 mW, track-and-hold 0.11 mW, bias 0.07 mW, register 0.07 mW, ROM 0.06 mW, reference 0.03 mW and latches 0.01 mW. The ladder draws about 0.03 mW from the reference pins, which the power bench adds. `make power_share` writes these figures to doc/power_share.csv.
+
+More overdrive does not make the pair decide sooner at slow_cold. With 1, 2.5, 5 and 10 mV either side of threshold 9, no valid row rises by the end of the hold phase (1.99 ns), and with 20 mV the rows rise after 1.84 ns (`make overdrive`, doc/decision_overdrive.csv, variants of the pair_decision bench through `signoff sim`).
 
 The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (134 devices, 25 ports). It covers 17,787 um2 (167 x 107 um) in six rows, and its extraction holds 642 fF of wiring: 21 to 27 fF on each preamp output, 14 fF on each IWG and 8 to 9 fF on each latch input. With the eight pairs of the converter extracted, the codes bench at slow_cold reads one wrong code (the +400 mV overrange reads 13) and takes 273 s of CPU against 125 s on the schematic, because the flat extraction has 342 devices a pair against 134.
 
@@ -56,7 +58,34 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 
 CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit d842a37 took 114 core-minutes on the schematic converter (18 minutes on 8 cores); eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
 
-Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
+Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), `make plots` draws the datasheet's plots into doc/ and prints its tables (see below), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
+
+## Datasheet plots
+
+`make plots` runs scripts/plots.py, which draws the datasheet's plots as PNG files of 640 x 400 pixels in doc/ and prints its tables in Markdown. You give each input as a path, and a missing or unreadable input stops the script with an error. The footer of every plot names its source and its input. When you call scripts/plots.py by hand, it draws only the plots of the inputs that you give and names the others it left out.
+
+| plot or table | input | make variable | source |
+|---|---|---|---|
+| electrical characteristics: min, typ and max of each row | spec/values.csv of `signoff run` | VALUES | netlist column of the table |
+| doc/transfer.png, doc/dnl.png, doc/sndr_frequency.png, doc/spectrum_100mhz.png | model_results.json of `python3 -m model sweep` | MODEL | error model |
+| doc/timing.png: CLK, DCLK and D with the latency | wave.txt of the codes bench at typ | WAVE, WAVE_RUN | schematic |
+| doc/decision_overdrive.png | doc/decision_overdrive.csv (`make overdrive`) | | schematic |
+| doc/power_share.png | doc/power_share.csv (`make power_share`) | | schematic |
+
+The typical value of a row is its value at typ without mismatch. Where a row has only mismatch samples at typ, their median is given, and a row that is not run at typ has no typical value. The layout entry of the netlist column is printed as extracted.
+
+The error model's results file must hold these keys:
+
+| key | contents |
+|---|---|
+| samples | the number of mismatch samples |
+| yield_035, yield_025 | share of samples with all fifteen transitions within 0.35 and 0.25 LSB |
+| sndr_vs_frequency | frequency_hz, a list of input frequencies in Hz, and sndr_db, one list a sample in dB |
+| spectrum_100mhz | frequency_hz and power_dbfs of each bin |
+| transfer | vin in volts of differential input and code of each point of the slow ramp |
+| dnl_by_code | 16 values in LSB |
+
+tests/cases/model_results.json is a synthetic example for the tests, so plots drawn from it must not be committed.
 
 ## Ports
 
@@ -81,6 +110,6 @@ Other targets: `make sizing` prints every sized device with its reason, `make la
 | scripts/ | gm/ID tables, sizing, bench writer, review runner |
 | tests/ | pytest tests, test inputs in tests/cases and planted faults in tests/faults |
 | layout/ | the gdstk script that draws the slice pair from its netlist |
-| doc/ | design notes, the design review record and the layout picture |
+| doc/ | design notes, the design review record, the layout picture and the datasheet's plots with the tables they are drawn from |
 
 Python 3.11 with NumPy, pytest and gdstk is used, and KLayout generates the kit's device cells. The gm/ID tables come from DC sweeps of sg13_lv_nmos and sg13_lv_pmos at seven lengths and the four corners of the lock, and of rppd, written to build/tables by `make tables`.
