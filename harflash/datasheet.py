@@ -79,11 +79,16 @@ def characteristics(lines):
         units = {entry["unit"] for entry in entries}
         if len(units) > 1:
             raise MeasureError(f"row {name} has more than one unit: {', '.join(sorted(units))}")
-        plain = [entry["value"] for entry in entries if corner_of(entry["where"]) == TYPICAL and is_plain_corner(entry["where"])]
-        sampled = [entry["value"] for entry in entries if corner_of(entry["where"]) == TYPICAL]
-        typical = plain[0] if len(plain) == 1 else float(np.median(sampled)) if sampled and not plain else None
+        at_typical = [entry for entry in entries if corner_of(entry["where"]) == TYPICAL]
+        plain = [entry["value"] for entry in at_typical if is_plain_corner(entry["where"])]
         if len(plain) > 1:
             raise MeasureError(f"row {name} has {len(plain)} values at {TYPICAL}")
+        if plain:
+            typical = plain[0]
+        elif at_typical:
+            typical = float(np.median([entry["value"] for entry in at_typical]))
+        else:
+            typical = None
         sources = dict.fromkeys(SOURCES.get(entry["netlist"], entry["netlist"]) for entry in entries)
         table.append({"row": name, "min": min(values), "typ": typical, "max": max(values), "unit": units.pop(),
                       "source": ", ".join(sources), "count": len(values)})
@@ -181,8 +186,11 @@ def worst_sndr(sndr):
 
 # Generated CSV files
 
-def read_generated(path, columns):
-    """A CSV whose first line is a comment naming its generator: that line and each column as an array."""
+def read_generated(path, columns, text=()):
+    """A CSV whose first line is a comment naming its generator: that line and each column as a list.
+
+    Columns named in text are kept as strings, the others must be numbers.
+    """
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
@@ -198,8 +206,8 @@ def read_generated(path, columns):
     for number, line in enumerate(table[1:], start=3):
         if len(line) != len(columns):
             raise MeasureError(f"{path}:{number}: {len(line)} fields, not {len(columns)}")
-        for name, text in zip(columns, line):
-            out[name].append(text if name == columns[0] and not re.fullmatch(r"[-+.\deE]+", text) else _number(text, f"{path}:{number}"))
+        for name, field in zip(columns, line):
+            out[name].append(field if name in text else _number(field, f"{path}:{number}"))
     return lines[0].lstrip("# ").strip(), out
 
 

@@ -156,14 +156,14 @@ def overdrive_plot(path, folder):
 # Power of each block group
 
 def power_plot(path, folder):
-    generator, table = datasheet.read_generated(path, ("group", "power_mw"))
+    generator, table = datasheet.read_generated(path, ("group", "power_mw"), text=("group",))
     unknown = [group for group in table["group"] if group not in GROUP_NAMES]
     if unknown:
         raise MeasureError(f"{path}: unknown group {', '.join(map(str, unknown))}")
     order = np.argsort(table["power_mw"])
     names = [GROUP_NAMES[table["group"][index]] for index in order]
     power = np.array(table["power_mw"])[order]
-    figure, axes = new_figure(f"Power by block at 250 MS/s, typ, {power.sum():.2f} mW in all")
+    figure, axes = new_figure(f"Power by block at 250 MS/s, typ, {power.sum():.2f} mW in the blocks")
     figure.subplots_adjust(left=0.3)
     axes.barh(names, power, color="C0", height=0.6)
     for row, value in enumerate(power):

@@ -165,7 +165,7 @@ def test_generated_table_is_read():
     assert generator.startswith("test input")
     assert table["overdrive_mv"] == [1, 5, 20]
     assert table["decision_ns"] == pytest.approx([1.994, 1.9, 1.2])
-    _, power = datasheet.read_generated(CASES / "power_share.csv", ("group", "power_mw"))
+    _, power = datasheet.read_generated(CASES / "power_share.csv", ("group", "power_mw"), text=("group",))
     assert power["group"] == ["slices", "clock", "ladder"]
 
 
