@@ -15,7 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from harflash import datasheet, measure, stimulus  # noqa: E402
-from harflash.measure import LSB, MeasureError  # noqa: E402
+from harflash.measure import MeasureError  # noqa: E402
 
 SIZE = (6.4, 4.0)
 DPI = 100
