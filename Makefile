@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model logic flow clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model logic flow overdrive power_share plots clean
 
 all: deps tables sizing benches
 
@@ -66,6 +66,23 @@ logic:
 # the output logic through the stock flow to routing, in build/flow
 flow:
 	$(PYTHON) flow/flow.py
+
+# decision time of the slice pair at five overdrives, slow_cold, into doc/decision_overdrive.csv
+overdrive:
+	$(PYTHON) scripts/overdrive.py --jobs 2
+
+# power of each block group at typ into doc/power_share.csv
+power_share:
+	$(PYTHON) scripts/power_share.py
+
+# datasheet plots in doc and its tables on the terminal, from a signoff run, the error model and the codes bench at typ
+VALUES ?= build/signoff/harflash/spec/values.csv
+MODEL ?= build/model/model_results.json
+WAVE ?= build/signoff/harflash/spec/codes/typ/wave.txt
+WAVE_RUN ?= signoff run of signoff/harflash.toml, codes at typ
+plots:
+	$(PYTHON) scripts/plots.py --values $(VALUES) --model $(MODEL) --wave $(WAVE) --wave-run "$(WAVE_RUN)" \
+		--overdrive doc/decision_overdrive.csv --power doc/power_share.csv
 
 clean:
 	rm -rf build spec
