@@ -22,8 +22,8 @@ STEP_POINTS = np.array([-0.30, 0.01, 0.01, 0.30, 0.30, -0.01, -0.01, -0.15, -0.1
 SETTLED = (0, 8, 6, 2, 10, 4)
 STEPS = ((1, 2), (5, 6))
 
-BISECTION_STEPS = 9
-TRIAL_SPAN_V = 0.04
+FLAG_STEPS = 7
+TRIAL_SPAN_V = 0.025
 
 
 class BenchError(RuntimeError):
@@ -63,17 +63,22 @@ def write_deck(folder, name, body, header, netlist, top=False):
 
 
 def run(folder, deck, outputs=()):
-    """Run one ngspice deck in folder; fail on a non-zero exit, an error line or a missing output."""
+    """Run one ngspice deck in folder; fail on a non-zero exit, an error line or a missing output.
+
+    Standard output and error go to files of their own, because ngspice's notes on stderr would
+    otherwise break the echoed lines apart.
+    """
     print(f"model_bench: running {deck.name}", file=sys.stderr)
-    log = folder / f"{deck.stem}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    log, notes = folder / f"{deck.stem}.log", folder / f"{deck.stem}.err"
+    with open(log, "w") as out, open(notes, "w") as err:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
+    both = text + notes.read_text(errors="replace")
     if result.returncode != 0:
         raise BenchError(f"{deck.name}: ngspice exited with {result.returncode} (see {log})")
     for bad in ("Error", "error:", "Simulation interrupted", "Timestep too small", "redefinition of .subckt"):
-        if bad in text:
-            line = next(line for line in text.splitlines() if bad in line)
+        if bad in both:
+            line = next(line for line in both.splitlines() if bad in line)
             raise BenchError(f"{deck.name}: {line.strip()}")
     for output in outputs:
         if not (folder / output).is_file():
@@ -223,25 +228,35 @@ def front_step_params(path, vdd):
 # Comparator thresholds
 
 def comparator_control(vdd):
-    """Bisection of each comparator's trial difference, then its threshold as a load-voltage difference."""
-    lines = [".control", "option numdgt=7",
-             f"let low = 0 * vector({CODES}) - {TRIAL_SPAN_V}", f"let high = 0 * vector({CODES}) + {TRIAL_SPAN_V}",
-             f"repeat {BISECTION_STEPS}", "let middle = (low + high) / 2"]
+    """Bisection of every comparator's trial difference in one transient, then its threshold as a load-voltage difference.
+
+    The run stops just before CLK rises in each conversion, reads the flags, moves each trial to the
+    middle of its remaining interval and resumes, so the operating point is solved once. The load
+    voltages are read in the reset phase that follows.
+    """
+    first = 0.5e-9
+    reads = [first + 1.95e-9 + n * stimulus.PERIOD for n in range(FLAG_STEPS)]
+    settled = first + FLAG_STEPS * stimulus.PERIOD + 0.3e-9
+    # Sixteen comparators in reset leave internal nodes with no DC path, and with the converter's
+    # 1e11 shunt the operating point failed at slow_cold in one sample; 1 nA per volt is far below
+    # the load currents.
+    lines = [".control", "option numdgt=7", "option rshunt=1e9",
+             f"let low = 0 * vector({CODES}) - {TRIAL_SPAN_V}", f"let high = 0 * vector({CODES}) + {TRIAL_SPAN_V}"]
+    lines += [f"stop when time = {read * 1e9:.3f}n" for read in reads]
+    lines += [f"tran 10p {settled * 1e9:.3f}n 0 50p"]
+    for step in range(FLAG_STEPS):
+        lines += ["let last = length(time) - 1"]
+        for c in range(CODES):
+            # a flag at the trial means the copy is too large, so the threshold lies above it
+            lines += [f"if v(flag{c})[last] > {vdd / 2}", f"let low[{c}] = (low[{c}] + high[{c}]) / 2", "else",
+                      f"let high[{c}] = (low[{c}] + high[{c}]) / 2", "end"]
+        lines += ["let middle = (low + high) / 2"]
+        for c in range(CODES):
+            lines += [f"let trial = middle[{c}]", f"alter vtrial{c} dc = $&trial"]
+        lines += ["resume"]
+    lines += ["let last = length(time) - 1"]
     for c in range(CODES):
-        lines += [f"let trial = middle[{c}]", f"alter vtrial{c} dc = $&trial"]
-    lines += ["tran 10p 2.45n 0 50p", f"meas tran strobe when v(pre_b)={vdd / 2} rise=1",
-              "if strobe < 1e-12", "echo \"error: no evaluate phase\"", "quit 1", "end",
-              "let read = strobe + 0.1n"]
-    for c in range(CODES):
-        lines += [f"meas tran flag{c} find v(flag{c}) at=$&read",
-                  # a flag at the trial means the copy is too large, so the threshold lies above it
-                  f"if flag{c} > {vdd / 2}", f"let low[{c}] = middle[{c}]", "else", f"let high[{c}] = middle[{c}]", "end"]
-    lines += ["destroy all", "end", "let threshold = (low + high) / 2"]
-    for c in range(CODES):
-        lines += [f"let trial = threshold[{c}]", f"alter vtrial{c} dc = $&trial"]
-    lines += ["op"]
-    for c in range(CODES):
-        lines += [f"let offset = v(xcmp{c}.xa) - v(xcmp{c}.xb)", f"let trial = threshold[{c}]",
+        lines += [f"let offset = v(xcmp{c}.xa)[last] - v(xcmp{c}.xb)[last]", f"let trial = middle[{c}]",
                   f"echo \"trial_{c} = $&trial\"", f"echo \"flag_offset_{c} = $&offset\""]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines)
@@ -250,10 +265,14 @@ def comparator_control(vdd):
 def comparators(folder, header, netlist, vdd):
     body = (DECKS / "comparators.sp").read_text().replace("@CONTROL@", comparator_control(vdd))
     deck = write_deck(folder, "comparators", body, header, netlist)
-    text = run(folder, deck)
-    trials = [echoed(text, f"trial_{c}") for c in range(CODES)]
-    if any(abs(abs(trial) - TRIAL_SPAN_V) < 1e-3 for trial in trials):
-        raise BenchError("a comparator's threshold lies at the end of the bisection span")
+    return comparator_params(run(folder, deck))
+
+
+def comparator_params(text):
+    """Each comparator's threshold as its copy-load minus reference-load voltage, from the log."""
+    trials = np.array([echoed(text, f"trial_{c}") for c in range(CODES)])
+    if np.any(np.abs(np.abs(trials) - TRIAL_SPAN_V) < TRIAL_SPAN_V / 2 ** FLAG_STEPS * 1.5):
+        raise BenchError("a comparator's threshold lies at the end of its bisection span")
     return {"flag_offset_v": [echoed(text, f"flag_offset_{c}") for c in range(CODES)]}
 
 
@@ -282,8 +301,8 @@ def parameters(folder):
     params |= front_step(folder, header, netlist)
     params |= comparators(folder, header, netlist, vdd)
     params |= noise(folder, header, netlist)
-    params |= {"latch_offset_v": [0.0] * (CODES - 1), "unresolved_band_v": 0.0,
-               "unresolved_codes": unresolved_codes()}
+    # The latches' own offsets and unresolved band are not measured, so the model takes none.
+    params |= {"latch_offset_v": [0.0] * (CODES - 1), "unresolved_band_v": 0.0, "unresolved_codes": unresolved_codes()}
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params
 

@@ -1,6 +1,7 @@
 """Figures of the error model"""
 
 import math
+import sys
 
 import numpy as np
 
@@ -83,7 +84,8 @@ def transitions(params):
     Each input is decided on its own after a settled track and the pedestal. A transition k lies where
     a valid code of k or more starts, so an input where no row rises counts as below it. Each is
     bracketed on a scan of the grid (the crossing nearest the ideal one where the codes fold back)
-    and bisected to below a microvolt.
+    and bisected to below a microvolt. A transition that never happens inside the sweep is placed at
+    the sweep's end on its side, so its error reads at least the distance to that end.
     """
     scan = np.arange(params.grid_v[0], params.grid_v[-1] + SCAN_STEP_V / 2, SCAN_STEP_V)
     code, valid = converter.static_codes(params, scan)
@@ -93,17 +95,21 @@ def transitions(params):
         above = valid & (code >= k)
         starts = np.nonzero(~above[:-1] & above[1:])[0]
         if starts.size == 0:
-            raise ModelError(f"transition {k} lies outside the static sweep from {scan[0]:+.3f} to {scan[-1]:+.3f} V")
+            end = scan[0] if above[0] else scan[-1]
+            print(f"model: transition {k} lies outside the static sweep, placed at {end:+.3f} V", file=sys.stderr)
+            low[k - 1] = high[k - 1] = end
+            continue
         start = starts[np.argmin(np.abs(scan[starts] - ideal[k - 1]))]
         low[k - 1], high[k - 1] = scan[start], scan[start + 1]
+    outside = low == high
 
     levels = np.arange(1, CODES)
     for _ in range(BISECTIONS):
         middle = (low + high) / 2
         code, valid = converter.static_codes(params, middle)
         above = valid & (code >= levels)
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
+        high = np.where(above | outside, np.where(outside, high, middle), high)
+        low = np.where(above | outside, low, middle)
     return high
 
 

@@ -132,3 +132,27 @@ def test_unresolved_pairs_read_the_gray_or():
     # rows 0 and 1 are Gray 0000 and 0001, rows 7 and 8 are 0100 and 1100
     assert codes[0] == 1 and codes[7] == 8
     assert all(code in (k - 1, k) for k, code in enumerate(codes, 1))
+
+
+def comparator_log(trials, offsets):
+    return "".join(f"trial_{c} = {trial}\nflag_offset_{c} = {offset}\n" for c, (trial, offset) in enumerate(zip(trials, offsets)))
+
+
+def test_comparator_thresholds_are_read_in_load_volts():
+    offsets = np.linspace(-6e-3, 5e-3, 16)
+    found = model_bench.comparator_params(comparator_log(np.linspace(-4e-3, 3e-3, 16), offsets))
+    assert found["flag_offset_v"] == pytest.approx(offsets.tolist())
+
+
+@pytest.mark.parametrize("end", [model_bench.TRIAL_SPAN_V, -model_bench.TRIAL_SPAN_V])
+def test_comparator_threshold_at_the_span_end_fails(end):
+    trials = np.zeros(16)
+    trials[5] = end * (1 - 2 ** -model_bench.FLAG_STEPS)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparator_params(comparator_log(trials, np.zeros(16)))
+
+
+def test_comparator_log_missing_a_slice_fails():
+    text = comparator_log(np.zeros(16), np.zeros(16)).replace("flag_offset_9 = 0.0\n", "")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.comparator_params(text)
