@@ -142,40 +142,47 @@ def read_model(path):
     missing = [key for key in MODEL_KEYS if key not in data]
     if missing:
         raise MeasureError(f"{path}: no key {', '.join(missing)}")
-    for key in ("sndr_vs_frequency", "spectrum_100mhz", "transfer"):
+    for key in ("sndr_vs_frequency", "spectrum_100mhz", "transfer", "dnl_by_code"):
         if not isinstance(data[key], dict):
             raise MeasureError(f"{path}: {key} is not an object")
 
     # SNDR, one row a sample
     sweep = data["sndr_vs_frequency"]
     frequency = _array(sweep, "frequency_hz", f"{path} sndr_vs_frequency")
-    sndr = _array(sweep, "sndr_db", f"{path} sndr_vs_frequency")
-    if sndr.ndim != 2 or sndr.shape[1] != frequency.size:
+    rows = sweep.get("samples")
+    if not isinstance(rows, list) or not rows or not all(isinstance(row, dict) for row in rows):
+        raise MeasureError(f"{path}: sndr_vs_frequency holds no list of samples")
+    sndr = np.array([_array(row, "sndr_db", f"{path} sndr_vs_frequency sample") for row in rows], dtype=object)
+    if any(row.shape != frequency.shape for row in sndr):
         raise MeasureError(f"{path}: sndr_db needs one list of {frequency.size} values a sample")
-    samples = data["samples"]
-    count = len(samples) if isinstance(samples, list) else samples
+    sndr = np.vstack(sndr).astype(float)
+    count = data["samples"]
     if not isinstance(count, int) or isinstance(count, bool) or count != sndr.shape[0]:
-        raise MeasureError(f"{path}: samples gives {count!r}, sndr_db holds {sndr.shape[0]}")
+        raise MeasureError(f"{path}: samples gives {count!r}, sndr_vs_frequency holds {sndr.shape[0]}")
 
     # spectrum and slow ramp
     spectrum = data["spectrum_100mhz"]
     bins = _array(spectrum, "frequency_hz", f"{path} spectrum_100mhz")
-    power = _array(spectrum, "power_dbfs", f"{path} spectrum_100mhz")
+    power = _array(spectrum, "dbfs", f"{path} spectrum_100mhz")
     ramp = data["transfer"]
-    vin = _array(ramp, "vin", f"{path} transfer")
+    vin = _array(ramp, "vin_v", f"{path} transfer")
     code = _array(ramp, "code", f"{path} transfer")
     if bins.shape != power.shape or vin.shape != code.shape or bins.ndim != 1 or vin.ndim != 1:
         raise MeasureError(f"{path}: the spectrum or the transfer holds lists of unequal length")
     if np.any((code < 0) | (code >= CODES)) or np.any(code != np.rint(code)):
         raise MeasureError(f"{path}: a transfer code lies outside 0 to {CODES - 1}")
-    dnl = _array(data, "dnl_by_code", path)
-    if dnl.shape != (CODES,):
-        raise MeasureError(f"{path}: dnl_by_code holds {dnl.size} values, not {CODES}")
+    if not isinstance(data["dnl_by_code"], dict):
+        raise MeasureError(f"{path}: dnl_by_code is not an object")
+    dnl_code = _array(data["dnl_by_code"], "code", f"{path} dnl_by_code")
+    dnl = _array(data["dnl_by_code"], "dnl_lsb", f"{path} dnl_by_code")
+    if dnl_code.shape != dnl.shape or dnl.shape != (CODES - 2,) or np.any(dnl_code != np.arange(1, CODES - 1)):
+        raise MeasureError(f"{path}: dnl_by_code needs the DNL of codes 1 to {CODES - 2}")
     yields = {key: _number(data[key], f"{path} {key}") for key in ("yield_035", "yield_025")}
     if not all(0 <= value <= 1 for value in yields.values()):
         raise MeasureError(f"{path}: a yield lies outside 0 to 1")
     return {"frequency_hz": frequency, "sndr_db": sndr, "bin_hz": bins, "power_dbfs": power, "vin": vin,
-            "code": code.astype(int), "dnl": dnl, "samples": count, **yields}
+            "code": code.astype(int), "dnl_code": dnl_code.astype(int), "dnl": dnl, "samples": count,
+            "names": [f"{row.get('corner', '?')} seed {row.get('seed', '?')}" for row in rows], **yields}
 
 
 def worst_sndr(sndr):

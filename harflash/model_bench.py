@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import math
 import os
 import pathlib
 import re
@@ -322,22 +323,33 @@ def unresolved_codes():
 
 # Model against transistors
 
-def model_transitions(params_path):
-    """The model's fifteen static transitions, in volts, from its own command line."""
-    result = subprocess.run([sys.executable, "-m", "model", "transitions", str(params_path)], cwd=ROOT,
+def run_model(command, params_path):
+    """Figures that the model's command line prints as 'name = number' for one parameter file."""
+    result = subprocess.run([sys.executable, "-m", "model", command, str(params_path)], cwd=ROOT,
                             capture_output=True, text=True)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:
         raise BenchError(f"the model exited with {result.returncode}")
     values = {}
     for line in result.stdout.splitlines():
-        found = re.fullmatch(r"transition_(\d+) = (\S+)", line.strip())
-        if not found:
+        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
+        try:
+            value = float(found.group(2)) if found else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
             raise BenchError(f"the model printed an unreadable line {line!r}")
-        values[int(found.group(1))] = float(found.group(2))
-    if sorted(values) != list(range(1, CODES)):
+        values[found.group(1)] = value
+    return values
+
+
+def model_transitions(params_path):
+    """The model's fifteen static transitions, in volts."""
+    values = run_model("transitions", params_path)
+    names = [f"transition_{k}" for k in range(1, CODES)]
+    if sorted(values) != sorted(names):
         raise BenchError("the model did not print transitions 1 to 15")
-    return np.array([values[k] for k in range(1, CODES)])
+    return np.array([values[name] for name in names])
 
 
 def converter_deck(folder, points, header, netlist):
@@ -377,17 +389,7 @@ def agreement(folder):
 def model_figures(folder):
     """The model's figures on the sample's own parameters."""
     parameters(folder)
-    result = subprocess.run([sys.executable, "-m", "model", "figures", str(folder / "params.json")], cwd=ROOT,
-                            capture_output=True, text=True)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"the model exited with {result.returncode}")
-    values = {}
-    for line in result.stdout.splitlines():
-        found = re.fullmatch(r"(\w+) = (\S+)", line.strip())
-        if not found or not np.isfinite(float(found.group(2))):
-            raise BenchError(f"the model printed an unreadable line {line!r}")
-        values[found.group(1)] = float(found.group(2))
+    values = run_model("figures", folder / "params.json")
     if "sndr_db" not in values:
         raise BenchError("the model printed no sndr_db")
     return values

@@ -61,7 +61,7 @@ def sweep_command(arguments):
         table.append([figures.sndr_db(parameters, frequency, rng=rng_of(parameters, arguments.seed)) for frequency in SWEEP_HZ])
     table = np.array(table)
     worst = table.min(axis=0)
-    print("frequency_mhz " + " ".join(f"sample_{index}" for index in range(len(samples))) + " worst")
+    print("frequency_mhz " + " ".join(f"{parameters.corner}_seed_{parameters.seed}" for parameters in samples) + " worst")
     for column, frequency in enumerate(frequencies):
         print(f"{frequency / 1e6:.3f} " + " ".join(f"{value:.3f}" for value in table[:, column]) + f" {worst[column]:.3f}")
 

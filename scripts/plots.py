@@ -84,7 +84,7 @@ def model_plots(path, folder):
 
     # DNL of each code
     figure, axes = new_figure("DNL by code")
-    axes.bar(range(measure.CODES), model["dnl"], color="C0", width=0.7)
+    axes.bar(model["dnl_code"], model["dnl"], color="C0", width=0.7)
     for limit in (-DNL_LIMIT_LSB, DNL_LIMIT_LSB):
         axes.axhline(limit, color="C3", linestyle="--", linewidth=1, label=f"limit {DNL_LIMIT_LSB} LSB" if limit > 0 else None)
     axes.axhline(0, color="0.3", linewidth=0.6)
@@ -124,7 +124,7 @@ def model_plots(path, folder):
           f"{model['yield_035']:.0%}, within 0.25 LSB in {model['yield_025']:.0%}\n")
     print("| input frequency | worst SNDR | sample |\n|---|---|---|")
     for frequency, sndr, sample in zip(megahertz, worst, which):
-        print(f"| {frequency:g} MHz | {sndr:.2f} dB | {sample} |")
+        print(f"| {frequency:.1f} MHz | {sndr:.2f} dB | {model['names'][sample]} |")
     return made
 
 

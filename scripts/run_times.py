@@ -17,11 +17,21 @@ def analysis_seconds(log_text):
     return float(found[-1]) if found else None
 
 
+def run_seconds(log):
+    """Analysis time of one run: its run.log, or for a command bench every deck log beside its command.log."""
+    if log.name == "run.log":
+        return analysis_seconds(log.read_text(errors="replace"))
+    found = [analysis_seconds(deck.read_text(errors="replace")) for deck in sorted(log.parent.glob("*.log")) if deck != log]
+    if not found or None in found:
+        return None
+    return sum(found)
+
+
 def bench_times(folder):
-    """Seconds and run counts by configuration and bench, from every run.log below build/signoff."""
+    """Seconds and run counts by configuration and bench, from every run.log and command.log below build/signoff."""
     timed = collections.defaultdict(lambda: [0.0, 0])
     untimed = collections.Counter()
-    for log in sorted(folder.glob("*/**/run.log")):
+    for log in sorted([*folder.glob("*/**/run.log"), *folder.glob("*/**/command.log")]):
         parts = log.relative_to(folder).parts
         if "faults" in parts[:-2]:
             key = (parts[0], "fault " + parts[parts.index("faults") + 1])
@@ -29,7 +39,7 @@ def bench_times(folder):
             key = (parts[0], parts[parts.index("spec") + 1])
         else:
             continue
-        seconds = analysis_seconds(log.read_text(errors="replace"))
+        seconds = run_seconds(log)
         if seconds is None:
             untimed[key] += 1
         else:

@@ -110,7 +110,7 @@ def test_model_results_are_read():
     model = datasheet.read_model(CASES / "model_results.json")
     assert model["samples"] == 3
     assert model["frequency_hz"][3] == pytest.approx(100e6)
-    assert model["dnl"].shape == (16,)
+    assert model["dnl"].shape == (14,) and list(model["dnl_code"]) == list(range(1, 15))
     assert model["power_dbfs"].max() == pytest.approx(-0.5)
     assert model["bin_hz"][np.argmax(model["power_dbfs"])] == pytest.approx(100e6)
     assert model["code"][2] == 1 and model["vin"][2] == pytest.approx(-0.26)
@@ -136,12 +136,14 @@ def broken_model(tmp_path, change):
 @pytest.mark.parametrize("change", [
     lambda data: data.pop("spectrum_100mhz"),
     lambda data: data.pop("yield_025"),
-    lambda data: data["dnl_by_code"].pop(),
-    lambda data: data["sndr_vs_frequency"]["sndr_db"][1].pop(),
+    lambda data: data["dnl_by_code"]["dnl_lsb"].pop(),
+    lambda data: data["dnl_by_code"].update(code=list(range(14))),
+    lambda data: data["sndr_vs_frequency"]["samples"][1]["sndr_db"].pop(),
+    lambda data: data["sndr_vs_frequency"].update(samples=[]),
     lambda data: data.update(samples=4),
     lambda data: data["transfer"]["code"].append(3),
     lambda data: data["transfer"].update(code=[16] * 18),
-    lambda data: data["spectrum_100mhz"].update(power_dbfs="loud"),
+    lambda data: data["spectrum_100mhz"].update(dbfs="loud"),
     lambda data: data.update(yield_035=1.5),
 ])
 def test_broken_model_results_fail(change, tmp_path):

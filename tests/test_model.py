@@ -370,3 +370,15 @@ def test_command_line_sweep(tmp_path):
     assert spectrum["frequency_hz"][int(np.argmax(spectrum["dbfs"]))] == pytest.approx(100e6, rel=1e-3)
     assert len(results["transfer"]["vin_v"]) == len(results["transfer"]["code"])
     assert len(results["dnl_by_code"]["dnl_lsb"]) == 14
+
+
+def test_transition_that_never_happens_lies_at_the_sweep_end():
+    base = params.ideal()
+    reference = np.array(base.reference_v, float)
+    reference[15] = 10.0
+    dead = base.replace(reference_v=reference)
+    found = figures.transitions(dead)
+    assert np.all(np.isfinite(found))
+    assert found[14] == pytest.approx(base.grid_v[-1], abs=1e-3)
+    assert np.allclose(found[:14], measure.ideal_transitions()[:14], atol=1e-6)
+    assert figures.transitions_ok(dead) == 0

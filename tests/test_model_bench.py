@@ -156,3 +156,15 @@ def test_comparator_log_missing_a_slice_fails():
     text = comparator_log(np.zeros(16), np.zeros(16)).replace("flag_offset_9 = 0.0\n", "")
     with pytest.raises(model_bench.BenchError):
         model_bench.comparator_params(text)
+
+
+def test_model_figures_are_read_from_its_command_line(tmp_path):
+    found = model_bench.run_model("figures", model_bench.ROOT / "tests" / "cases" / "model_ideal.json")
+    assert found["sndr_db"] == pytest.approx(25.89, abs=0.05)
+    transitions = model_bench.model_transitions(model_bench.ROOT / "tests" / "cases" / "model_ideal.json")
+    assert np.allclose(transitions, measure.ideal_transitions(), atol=1e-6)
+
+
+def test_model_on_a_garbled_file_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model("figures", model_bench.ROOT / "tests" / "cases" / "model_garbled.json")

@@ -39,7 +39,7 @@ def test_every_plot_is_made_small(tmp_path):
                     "timing.png", "transfer.png"]
     assert all(path.stat().st_size < 100_000 for path in tmp_path.glob("*.png"))
     assert "| dnl | 0.126 | 0.25 | 0.375 | LSB | schematic |" in done.stdout
-    assert "| 100 MHz | 23.80 dB | 1 |" in done.stdout
+    assert "| 100.0 MHz | 23.80 dB | slow_cold seed 2 |" in done.stdout
     assert "latency of 2 conversions" in done.stdout
 
 

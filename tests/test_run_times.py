@@ -54,3 +54,19 @@ def test_fault_reruns_are_kept_apart_from_their_bench(tmp_path):
     timed, _ = run_times.bench_times(tmp_path)
     assert timed[("harflash", "codes")] == [100.0, 1]
     assert timed[("harflash", "fault swapped_taps")] == [90.0, 1]
+
+
+def test_command_bench_adds_its_deck_logs(tmp_path):
+    folder = tmp_path / "harflash" / "spec" / "model" / "slow_cold_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("sndr_db = 24.1\n")
+    (folder / "front_dc.log").write_text(LOG.format("8"))
+    (folder / "front_step.log").write_text(LOG.format("11.5"))
+    stopped = tmp_path / "harflash" / "spec" / "model" / "slow_cold_sample_2"
+    stopped.mkdir(parents=True)
+    (stopped / "command.log").write_text("model_bench: comparators.sp: ngspice exited with 1\n")
+    (stopped / "front_dc.log").write_text(LOG.format("8"))
+    (stopped / "comparators.log").write_text("doAnalyses: TRAN:  Timestep too small\n")
+    timed, untimed = run_times.bench_times(tmp_path)
+    assert timed[("harflash", "model")] == [19.5, 1]
+    assert untimed[("harflash", "model")] == 1

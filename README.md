@@ -2,7 +2,7 @@
 
 harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
-This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads one wrong code at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
+This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The error model gives SNDR over long records from block benches at each corner and sample, and the output logic exists as RTL with its testbench and a routed block from the kit's stock flow. doc/datasheet.md is the datasheet for a designer who places the macro. The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads one wrong code at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
 
 ```
 VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, from `signoff sim signoff/harflash.toml BENCH` at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The transitions figure, the bias start-up and the power agree with the CI run of commit d842a37 (`signoff run`, the same options), which read transition_yield 0.3 and transition_yield_tight 0.1 over ten samples at slow_cold, bias start-up 410 to 828 ns and 5.458 mW. The row pair_decision_extracted comes from signoff/slice_pair.toml. No figure is from the model yet.
+Every figure below is from the CI run of commit 35497f3 (`signoff run` of both configurations on a fresh clone) at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -29,11 +29,16 @@ Every figure below is from the schematic with estimated wire loads, from `signof
 | aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.47 ns | 0.555 ns with gear | printed |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 2.00 | | open |
 | pair_decision_extracted (signoff/slice_pair.toml, the extracted six-row pair among schematic blocks) | 1.6 ns | | 2.00 | 2.00 | | open |
+| sndr: -0.5 dBFS, 100 MHz, ten samples (model) | 23.5 dB | | 17.6 to 24.4 | 7.7 to 23.9 | | open |
+| sndr_nominal (project row): the same on the nominal devices (model) | 23.5 dB | 24.6 | | | | met |
+| model_agreement: model against transistor transitions, three samples | 0.15 LSB | 0.87 and 1.03 (sample 1 no value) | | | | open |
+| logic_bench, logic_reset: RTL bench failures and unknown outputs after reset (Icarus) | 0 | 0, 0 | | | | met |
+| logic_spice_agreement (project row): RTL against the transistor register on the same vectors | 0 | 0 | | | | met |
+| logic_setup_slack, logic_hold_slack: routed logic, slow and fast Liberty, 5% derate | 0 ns | -0.40, 0.13 | | | | setup open |
+| logic_route_violations | 0 | 0 | | | | met |
 | power at 250 MS/s (power) | 5.5 mW | 5.46 | | | | met |
 | bias_startup: ramp end to bias within 5% (startup) | 1000 ns | 610 | 786 | 828 | 410 | met |
 | function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 0 | | | | met |
-| sndr, model_agreement: error model | | | | | | not built |
-| logic rows: RTL bench, reset test and flow | | | | | | not built |
 
 The power divides as follows at typ (review/power_share.sp on the committed blocks, the configuration's options, 5.43 mW from VDD): slices 4.45 mW, clock generation 0.60 mW, track-and-hold 0.11 mW, bias 0.07 mW, register 0.07 mW, ROM 0.06 mW, reference 0.03 mW and latches 0.01 mW. The ladder draws about 0.03 mW from the reference pins, which the power bench adds. `make power_share` writes these figures to doc/power_share.csv.
 
@@ -56,9 +61,9 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit d842a37 took 114 core-minutes on the schematic converter (18 minutes on 8 cores); eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
+CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit 35497f3 took 9,605 s of user and 44 s of system CPU for make check (161 core-minutes) and 32 minutes on 8 cores, with other simulations running beside it. The error model's 21 runs took 37 s each and the three model_agreement runs 354 s each (scripts/run_times.py). Eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
 
-Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), `make plots` draws the datasheet's plots into doc/ and prints its tables (see below), and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
+Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), `make plots` draws the datasheet's plots into doc/ and prints its tables (see below), `make model` runs the error model on ten samples at slow_cold, `make logic` and `make flow` run the output logic's benches, and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
 ## Datasheet plots
 
@@ -74,16 +79,17 @@ Other targets: `make sizing` prints every sized device with its reason, `make la
 
 The typical value of a row is its value at typ without mismatch. Where a row has only mismatch samples at typ, their median is given, and a row that is not run at typ has no typical value. The layout entry of the netlist column is printed as extracted.
 
-The error model's results file must hold these keys:
+The error model's results file is the one that `python3 -m model sweep` writes. It holds these keys:
 
 | key | contents |
 |---|---|
 | samples | the number of mismatch samples |
-| yield_035, yield_025 | share of samples with all fifteen transitions within 0.35 and 0.25 LSB |
-| sndr_vs_frequency | frequency_hz, a list of input frequencies in Hz, and sndr_db, one list a sample in dB |
-| spectrum_100mhz | frequency_hz and power_dbfs of each bin |
-| transfer | vin in volts of differential input and code of each point of the slow ramp |
-| dnl_by_code | 16 values in LSB |
+| yield_035, yield_025 | share of 1000 model draws with all fifteen transitions within 0.35 and 0.25 LSB |
+| sndr_vs_frequency | frequency_hz, the input frequencies in Hz, samples, one entry a sample with its file, corner, seed and sndr_db, and worst_db |
+| worst_sample | file, corner and seed of the sample that is worst at 100 MHz |
+| spectrum_100mhz | frequency_hz and dbfs of each bin, worst sample |
+| transfer | vin_v in volts of differential input and code of each point of the slow ramp, worst sample |
+| dnl_by_code | code (1 to 14) and dnl_lsb, worst sample |
 
 tests/cases/model_results.json is a synthetic example for the tests, so plots drawn from it must not be committed.
 
@@ -96,6 +102,8 @@ The package model/ converts any input through a behavioural copy of the converte
 | `python3 -m model figures PARAMS.json` | sndr_db (-0.5 dBFS, 100 MHz, 4096 samples), dnl_abs_max_lsb (slow ramp), transitions_ok (0.35 LSB), transition_error_max_lsb and noise_rms_lsb_estimate |
 | `python3 -m model transitions PARAMS.json` | the fifteen static transitions in volts |
 | `python3 -m model sweep PARAMS.json ... --out DIR` | SNDR from 10 to 125 MHz for each sample, the transition yield at 0.35 and 0.25 LSB over 1000 draws, and DIR/model_results.json for the plots |
+
+The parameter file comes from the model's block benches, which harflash/model_bench.py runs through the corner's header and netlist that signoff gives the `model` command bench. The window and reference currents of every slice come from a DC sweep of the whole converter (benches/model/front_dc.sp), instantiated exactly as in the converter benches, so that each device takes the same mismatch draw for the same seed. The track time constant, aperture delay, pedestal, droop, tap kick and memory come from a step bench of the front end with all fifteen preamps (benches/model/front_step.sp), the comparators' thresholds from sixteen comparators bisected in one transient (benches/model/comparators.sp), and the noise estimate from .noise of the front end in track (benches/model/noise.sp). These three have mismatch draws of their own. The latches' offsets and unresolved band are not measured, so the model takes none (signoff/pending). The `model_agreement` bench then converts each of the model's fifteen transitions at +-0.05 and +-0.15 LSB on the transistors of the same sample. `make model` runs the model bench on ten samples at slow_cold and then the sweep into build/model.
 
 Note that the pedestal is looked up at the tracked value just before the switch opens, and the next track phase starts from the held value with its pedestal. A record starts from 0 V held and code 0 in the register, and two warm-up conversions are left out of it. The yield draws every transition on its own from its mean and sigma across the samples, so it needs two samples or more. The noise is drawn from the parameter file's seed unless you give `--seed`. An ideal parameter set (tests/cases/model_ideal.json) reads 25.89 dB, a DNL of 1/64 LSB (the ramp step) and transitions within 1 uV of ideal.
 

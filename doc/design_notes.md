@@ -210,3 +210,26 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 
 **A cell twice in a deck.** A listed cell that a deck also uses outside slice_pair was written twice, once with slice_pair's schematic and once on its own, and ngspice kept the first copy with a "redefinition" warning: the decision latch in every converter deck (the latches between pairs) and the preamp in the pair_decision deck (its load preamps). netlist/slice_pair.sp now includes decision_latch.sp and netlist/slice.sp includes preamp.sp, and signoff/harflash.toml no longer lists either, so each reaches a deck once. signoff/slice_pair.toml keeps both listed, because its schematic for LVS carries neither. With the pair extracted, the converter configuration must list both again.
 
+
+## Error model
+
+The model takes the window and reference currents of every slice from a DC sweep of the whole converter (benches/model/front_dc.sp), which instantiates the converter exactly as the converter benches do, clock buffer first. Every device then takes the same mismatch draw as in those benches for the same seed. This was checked by solving the operating point at -400 mV with seed 4 at typ in the composed codes deck and in the model's deck: the copy loads of slices 6 and 11 read 0.162969 and 0.160133 V in both. The track-and-hold, kickback and memory come from a step bench of the front end with all fifteen preamps on the hold node (benches/model/front_step.sp), the comparators' thresholds from a bench of sixteen comparators on the reference line (benches/model/comparators.sp), and the noise from .noise of the front end in track. These three have draws of their own, so they describe a sample of the same statistics, not the converter's own devices. At slow_cold one model run takes about 45 s of CPU (front_dc 8 s, front_step 11 s, comparators 21 s, noise 1 s, and the loading of the kit).
+
+**Comparator bench too slow and not converging.** The first comparator bench bisected each threshold with a transient of its own after every `alter`, and took 125 s at slow_cold, most of it in the failed gmin and source stepping of each new operating point. It now stops just before CLK rises in each conversion, reads the flags, moves the trials and resumes, so the operating point is solved once (21 s). In one sample at slow_cold the operating point still failed with the converter's 1e11 shunt, and 1e9 on this bench alone lets it converge. At slow_cold PRE_B rose 2.46 ns after the bench's first edge, after the end of the first transient, so the flags are now read just before CLK rises.
+
+**A transition outside the sweep stopped the model.** At slow_cold sample 8, slice 3 flags at every input below -0.22 V, so transition 1 never happens inside the sweep and the model stopped. A transition that never happens is now placed at the sweep's end on its side, so its error reads at least the distance to that end.
+
+**Latch offsets (not kept).** A bench of sixteen comparators and fifteen latches on ideal copy drives bisected each latch's edges in one transient. With a chain of trials that set all fifteen differences at once, the absolute levels drifted by up to 50 mV of trial, slices at the top stopped flagging and the edges ran to the end of the span. With the odd latches bisected first and the even ones next, each latch's lower edge and the steps that left it unresolved gave offsets up to 0.33 IB and bands of 1 to 14 mV of copy load. With those offsets the model's transitions at typ lay further from the transistors' than without them (samples 2 and 3, up to 0.30 and 0.17 LSB outside the transistors' brackets against 0.15 and 0.15 without), so the bench was not kept and the model takes no latch offset (pending row model_latch).
+
+**model_agreement (0.15 LSB), attempts.** Each is a run of the model_agreement bench at typ or the same comparison on its records.
+1. Transitions at the plain crossing of neighbouring copy currents, without the pedestal, sample 1: 1.39 LSB. Transitions 4, 9 and 13 lay more than 0.15 LSB from the model's, with all four points of each on one side, and the flag margins of the slices at those transitions were 0.13 to 0.30 IB, so no flag was missing.
+2. The model as kept (pedestal, track-and-hold, comparator thresholds, no latch offset), samples 1 to 3: 1.03 and 0.87 LSB in samples 2 and 3 (transitions 5, 8, 11 and 12, and 7 and 11). In sample 1 the converter deck stopped with a time step too small on CLK at 239 ns, so it gave no value.
+3. Latch offsets and unresolved band from the latch bench above, samples 2 and 3, compared with the records of attempt 2: further from the transistors, not kept.
+The misses are of the size of DR17's latch head start, which depends on when each flag of the converter's own devices rises, and which no block bench with draws of its own can give. Closing the row needs the latch to decide on currents that do not depend on flag timing (DR17, DR19).
+
+**sndr (23.5 dB), model figures.** signoff sim of the model bench, ten samples each, schematic block benches: at slow_cold nine samples read 23.48 to 24.36 dB and sample 8 reads 17.6 dB, because slice 3's window current far from its window sits at its reference and it flags at every input below -0.22 V, which ORs its Gray word into the code. At slow_hot eight samples read 22.2 to 23.9 dB and samples 3 and 9 read 7.7 and 11.3 dB, because at several transitions the window current of both slices lies within 0.02 IB of the flag threshold, so neither flags and the register keeps the previous code. The nominal devices read 24.6 dB at typ and 24.2 dB at slow_hot. Both failures are the flag margins of DR16. Two reference levels were tried through the model alone, ten samples at each slow corner, and not kept:
+1. Reference tail at 4.75 units instead of 5 (Iref 1.19 IB): slow_hot 22.2 to 23.9 dB, so the missing flags at the transitions are gone but nine samples still read under 23.5 dB; slow_cold 23.54 to 24.30 dB in eight samples, and samples 7 and 8 read -21.9 and 11.4 dB because far slices now flag.
+2. Reference tail at 4.5 units (Iref 1.125 IB): slow_hot down to -17.8 dB and slow_cold sample 7 stuck at one code, both from far flags.
+No single reference level serves both margins, because the window current at a transition (1.30 to 1.47 IB) lies too close to a far slice's (about 1.03 IB) for the flag spread. The fix is the one of DR16: a larger window current at a transition with the reference midway.
+
+**Linear errors barely move the SNDR.** The model's memory, droop and track-and-hold lag act on a sine as a linear filter, a small change of amplitude and phase, so they cost little SNDR at 100 MHz although each output code lies further from the input's ideal code at the edge. Candidates for the planted circuit fault were run through the model at typ on the nominal devices against 24.61 dB: hold capacitors at a third of their area 25.01 dB, dummy switches at full size 24.52 dB, Miller neutralisers on the wrong outputs 24.75 dB (memory fraction 0.027 to 0.042), the NMOS gate driver of the track-and-hold at a tenth 24.58 dB, one ladder segment 70% long 23.89 dB, preamp loads at twice their length 1.55 dB. The planted fault is one ladder segment ten times too long (a slipped decimal point), 14.88 dB, which the project's row sndr_nominal catches, because the locked SNDR row is missed on its own.
