@@ -246,18 +246,21 @@ def transitions_figures(record):
 
 # Model against transistors
 
-def agreement_gaps(record, transitions, offsets=(0.15, -0.15, 0.05, -0.05)):
+def agreement_gaps(record, transitions, offsets=(0.15, -0.15)):
     """Bound of the gap between each transistor transition and the model's, in LSB.
 
     The record holds one conversion at each offset about each model transition, in the order of
-    offsets, transition 1 first. A transition whose +-0.05 and +-0.15 LSB points all lie on their
-    sides is within 0.05 LSB of the model's, one whose +-0.15 LSB points do is within 0.15 LSB. Any
-    other reads as a miss, bounded by 0.5 LSB or its worst bracket edge over the whole record where
-    that is larger, so it can never pass.
+    offsets, transition 1 first, and each offset must appear with both signs. A transition is within
+    d LSB of the model's where its points at +-d and at every larger offset all lie on their sides,
+    and the smallest such d is its bound. Any other reads as a miss, bounded by 0.5 LSB or its worst
+    bracket edge over the whole record where that is larger, so it can never pass.
     """
     transitions = np.asarray(transitions, float)
     if transitions.shape != (CODES - 1,) or not np.all(np.isfinite(transitions)):
         raise MeasureError("the model must give fifteen finite transitions")
+    sizes = sorted({abs(offset) for offset in offsets})
+    if sorted(offsets) != sorted([-size for size in sizes] + sizes):
+        raise MeasureError("every offset must appear once with each sign")
     wanted = np.array([centre + offset * LSB for centre in transitions for offset in offsets])
     if record.vin.size != wanted.size:
         raise MeasureError(f"the record holds {record.vin.size} conversions, not {wanted.size}")
@@ -274,12 +277,9 @@ def agreement_gaps(record, transitions, offsets=(0.15, -0.15, 0.05, -0.05)):
             position = (k - 1) * len(offsets) + index
             right = record.code[position] >= k if offset > 0 else record.code[position] < k
             sides[offset] = bool(record.valid[position] and right)
-        near = [offset for offset in offsets if abs(offset) <= 0.05 + 1e-9]
-        far = [offset for offset in offsets if abs(offset) > 0.05 + 1e-9]
-        if all(sides.values()):
-            gaps.append(max(abs(offset) for offset in near))
-        elif all(sides[offset] for offset in far):
-            gaps.append(max(abs(offset) for offset in far))
+        within = [size for size in sizes if all(ok for offset, ok in sides.items() if abs(offset) >= size)]
+        if within:
+            gaps.append(min(within))
         else:
             edge = np.max(np.abs(brackets[k - 1] - transitions[k - 1])) / LSB if brackets is not None else CODES / 2
             gaps.append(max(0.5, float(edge)))

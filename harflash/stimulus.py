@@ -20,8 +20,9 @@ RAMP_OFFSETS = (-0.5, -0.35, -0.25, -0.125, 0.0, 0.125, 0.25, 0.35)
 TRANSITION_OFFSETS = (0.35, -0.35, 0.25, -0.25)
 
 
-# Offsets in LSB about each of the model's transitions, in the order they are converted
-AGREEMENT_OFFSETS = (0.15, -0.15, 0.05, -0.05)
+# Offsets in LSB about each of the model's transitions, in the order they are converted. Points at
+# +-0.05 LSB would only refine a figure that its row judges at 0.15 LSB, and CI has no CPU time for them.
+AGREEMENT_OFFSETS = (0.15, -0.15)
 
 
 def ramp_points():
@@ -35,12 +36,12 @@ def transition_points():
     return np.array([centre + offset * LSB for centre in ideal_transitions() for offset in TRANSITION_OFFSETS])
 
 
-def agreement_points(transitions):
-    """Each of the model's fifteen transitions (volts) at +0.15, -0.15, +0.05 and -0.05 LSB, transition 1 first."""
+def agreement_points(transitions, offsets=AGREEMENT_OFFSETS):
+    """Each of the model's fifteen transitions (volts) at each agreement offset, transition 1 first."""
     transitions = np.asarray(transitions, float)
     if transitions.shape != (CODES - 1,) or not np.all(np.isfinite(transitions)) or np.any(np.diff(transitions) <= 0):
         raise ValueError("the model must give fifteen finite, rising transitions")
-    return np.array([centre + offset * LSB for centre in transitions for offset in AGREEMENT_OFFSETS])
+    return np.array([centre + offset * LSB for centre in transitions for offset in offsets])
 
 
 def code_points(swing=False, repeat=1):

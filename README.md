@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the CI run of commit 35497f3 (`signoff run` of both configurations on a fresh clone) at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
+Every figure below is from the CI runs of commits 35497f3 and d14c97c (`signoff run` of both configurations on a fresh clone, the same figures in both), except model_agreement, which is from `signoff sim` of its bench with the +-0.15 LSB points, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -31,7 +31,7 @@ Every figure below is from the CI run of commit 35497f3 (`signoff run` of both c
 | pair_decision_extracted (signoff/slice_pair.toml, the extracted six-row pair among schematic blocks) | 1.6 ns | | 2.00 | 2.00 | | open |
 | sndr: -0.5 dBFS, 100 MHz, ten samples (model) | 23.5 dB | | 17.6 to 24.4 | 7.7 to 23.9 | | open |
 | sndr_nominal (project row): the same on the nominal devices (model) | 23.5 dB | 24.6 | | | | met |
-| model_agreement: model against transistor transitions, three samples | 0.15 LSB | 0.87 and 1.03 (sample 1 no value) | | | | open |
+| model_agreement: model against transistor transitions, three samples | 0.15 LSB | 0.87 to 1.03 | | | | open |
 | logic_bench, logic_reset: RTL bench failures and unknown outputs after reset (Icarus) | 0 | 0, 0 | | | | met |
 | logic_spice_agreement (project row): RTL against the transistor register on the same vectors | 0 | 0 | | | | met |
 | logic_setup_slack, logic_hold_slack: routed logic, slow and fast Liberty, 5% derate | 0 ns | -0.40, 0.13 | | | | setup open |
@@ -61,7 +61,7 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit 35497f3 took 9,605 s of user and 44 s of system CPU for make check (161 core-minutes) and 32 minutes on 8 cores, with other simulations running beside it. The error model's 21 runs took 37 s each and the three model_agreement runs 354 s each (scripts/run_times.py). Eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
+CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit d14c97c on a fresh clone, with nothing else running, took 10,750 s of user and 47 s of system CPU for make check (180 core-minutes) and 30 minutes on 8 cores. The error model's 21 runs took 37 s of analysis time each and the three model_agreement runs 416 s each (scripts/run_times.py). The model_agreement bench then dropped its +-0.05 LSB points, which brings its runs to about 245 s each (signoff sim at typ) and the whole CI to about 171 core-minutes. Eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), `make plots` draws the datasheet's plots into doc/ and prints its tables (see below), `make model` runs the error model on ten samples at slow_cold, `make logic` and `make flow` run the output logic's benches, and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 
@@ -103,7 +103,7 @@ The package model/ converts any input through a behavioural copy of the converte
 | `python3 -m model transitions PARAMS.json` | the fifteen static transitions in volts |
 | `python3 -m model sweep PARAMS.json ... --out DIR` | SNDR from 10 to 125 MHz for each sample, the transition yield at 0.35 and 0.25 LSB over 1000 draws, and DIR/model_results.json for the plots |
 
-The parameter file comes from the model's block benches, which harflash/model_bench.py runs through the corner's header and netlist that signoff gives the `model` command bench. The window and reference currents of every slice come from a DC sweep of the whole converter (benches/model/front_dc.sp), instantiated exactly as in the converter benches, so that each device takes the same mismatch draw for the same seed. The track time constant, aperture delay, pedestal, droop, tap kick and memory come from a step bench of the front end with all fifteen preamps (benches/model/front_step.sp), the comparators' thresholds from sixteen comparators bisected in one transient (benches/model/comparators.sp), and the noise estimate from .noise of the front end in track (benches/model/noise.sp). These three have mismatch draws of their own. The latches' offsets and unresolved band are not measured, so the model takes none (signoff/pending). The `model_agreement` bench then converts each of the model's fifteen transitions at +-0.05 and +-0.15 LSB on the transistors of the same sample. `make model` runs the model bench on ten samples at slow_cold and then the sweep into build/model.
+The parameter file comes from the model's block benches, which harflash/model_bench.py runs through the corner's header and netlist that signoff gives the `model` command bench. The window and reference currents of every slice come from a DC sweep of the whole converter (benches/model/front_dc.sp), instantiated exactly as in the converter benches, so that each device takes the same mismatch draw for the same seed. The track time constant, aperture delay, pedestal, droop, tap kick and memory come from a step bench of the front end with all fifteen preamps (benches/model/front_step.sp), the comparators' thresholds from sixteen comparators bisected in one transient (benches/model/comparators.sp), and the noise estimate from .noise of the front end in track (benches/model/noise.sp). These three have mismatch draws of their own. The latches' offsets and unresolved band are not measured, so the model takes none (signoff/pending). The `model_agreement` bench then converts each of the model's fifteen transitions at +-0.15 LSB on the transistors of the same sample, so a transition within 0.15 LSB reads 0.15 and any other reads at least 0.5. `make model` runs the model bench on ten samples at slow_cold and then the sweep into build/model.
 
 Note that the pedestal is looked up at the tracked value just before the switch opens, and the next track phase starts from the held value with its pedestal. A record starts from 0 V held and code 0 in the register, and two warm-up conversions are left out of it. The yield draws every transition on its own from its mean and sigma across the samples, so it needs two samples or more. The noise is drawn from the parameter file's seed unless you give `--seed`. An ideal parameter set (tests/cases/model_ideal.json) reads 25.89 dB, a DNL of 1/64 LSB (the ramp step) and transitions within 1 uV of ideal.
 

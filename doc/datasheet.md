@@ -49,14 +49,14 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | bias start-up after a supply ramp of 10 ns or 100 us (startup) | 410 | 610 | 828 | ns | 1000 | schematic |
 | SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 7.7 | | 24.4 | dB | 23.5 | model |
 | the same on the nominal devices, typ (model, project row) | | 24.6 | | dB | 23.5 | model |
-| model transitions against the transistors' at typ, three samples (model_agreement) | 0.87 | | 1.03 | LSB | 0.15 | model and schematic; sample 1 gives no value |
+| model transitions against the transistors' at typ, three samples (model_agreement) | 0.87 | | 1.03 | LSB | 0.15 | model and schematic |
 | input-referred noise, typ (model) | | 0.005 | | LSB rms | | estimate from .noise |
 | output logic: failed checks and unknown outputs after reset (logic_bench) | 0 | 0 | 0 | | 0 | RTL in Icarus |
 | output logic: setup slack at the slow Liberty corner, 5% derate (flow) | | -0.40 | | ns | 0 | routed logic |
 | output logic: hold slack at the fast Liberty corner (flow) | | 0.13 | | ns | 0 | routed logic |
 | output logic: detailed-route violations (flow) | | 0 | | | 0 | routed logic |
 
-The figures come from the CI run of commit 35497f3 (`signoff run signoff/harflash.toml` and `signoff run signoff/slice_pair.toml` on a fresh clone), whose benches and netlists are those of this datasheet. The SNDR figures are the error model's, with block parameters from the schematic at each corner and sample. The noise estimate is the model's noise_rms_lsb_estimate at typ, about 0.18 mV, from .noise of the track-and-hold and one preamp in track.
+The figures come from the CI runs of commits 35497f3 and d14c97c (`signoff run signoff/harflash.toml` and `signoff run signoff/slice_pair.toml` on a fresh clone, the same figures in both), whose netlists are those of this datasheet, and model_agreement from `signoff sim` of its bench with the +-0.15 LSB points. The SNDR figures are the error model's, with block parameters from the schematic at each corner and sample. The noise estimate is the model's noise_rms_lsb_estimate at typ, about 0.18 mV, from .noise of the track-and-hold and one preamp in track.
 
 ## Timing
 
