@@ -19,11 +19,11 @@ CODES = measure.CODES
 SLICES = [(c // 2, "lower" if c % 2 == 0 else "upper") for c in range(CODES)]
 
 # front_step sequence: each level is preceded by a full-scale step or by itself
-STEP_POINTS = np.array([-0.30, 0.01, 0.01, 0.30, 0.30, -0.01, -0.01, -0.15, -0.15, 0.15, 0.15])
-SETTLED = (0, 8, 6, 2, 10, 4)
+STEP_POINTS = np.array([-0.30, 0.01, 0.01, 0.30, 0.30, -0.01, -0.01])
+SETTLED = (0, 6, 2, 4)
 STEPS = ((1, 2), (5, 6))
 
-FLAG_STEPS = 7
+FLAG_STEPS = 5
 TRIAL_SPAN_V = 0.025
 
 

@@ -11,7 +11,7 @@ from . import measure, stimulus
 
 COLUMNS = {"vinp": "v(vinp)", "vinn": "v(vinn)", "clk": "v(clk)", "dclk": "v(dclk)", "ock": "v(xdut.ock)",
            "valid": "v(xdut.valid)", **{f"d{bit}": f"v(d{bit})" for bit in range(measure.BITS)}}
-EXPECTED = {"codes": lambda: stimulus.code_points().size, "codes_swing": lambda: stimulus.code_points(swing=True).size, "ramp": lambda: stimulus.ramp_points().size, "sine31": lambda: 40,
+EXPECTED = {"codes": lambda: stimulus.code_points().size, "codes_swing": lambda: stimulus.code_points(swing=True).size, "ramp": lambda: stimulus.ramp_points().size, "sine31": lambda: stimulus.SINE_CONVERSIONS,
             "transitions": lambda: stimulus.transition_points().size,
             "pair_decision": lambda: stimulus.pair_points().size}
 ROWS = (7, 8, 9, 10)

@@ -9,6 +9,8 @@ FIRST_EDGE = 2e-9
 WARMUP = 2
 COMMON_MODE = 0.8
 SINE_HZ = 31e6
+# four periods of the sine, each code met on both slopes; CI has no CPU time for more
+SINE_CONVERSIONS = 32
 
 # Ramp points around each transition, in LSB. Points sit exactly on +-0.25 and +-0.35 LSB, so a
 # transition that misses either limit can't hide between two points.

@@ -264,7 +264,7 @@ def decks():
         "benches/ramp.sp": header(title="harflash slow ramp", include=top, input=staircase_input(ramp)) + waves(ramp.size),
         "benches/transitions.sp": header(title="harflash transitions at 0.25 and 0.35 LSB", include=top,
                                                 input=staircase_input(transitions)) + waves(transitions.size),
-        "benches/sine31.sp": header(title="harflash 31 MHz full-scale sine", include=top, input=sine_input()) + waves(40),
+        "benches/sine31.sp": header(title="harflash 31 MHz full-scale sine", include=top, input=sine_input()) + waves(stimulus.SINE_CONVERSIONS),
         "benches/power.sp": header(title="harflash power on a full-scale sine", include=top,
                                           input=sine_input()) + power_tail(20),
         "benches/pair_decision.sp": pair_deck("harflash slice pair decision", stimulus.pair_points()),

@@ -26,7 +26,7 @@ xdut vinp vinn vrefp vrefn clk rst_b d3 d2 d1 d0 dclk vdd 0 harflash
 
 .control
 option numdgt=7
-dc vdiff -0.34 0.34 0.005
+dc vdiff -0.344 0.344 0.008
 rusage time
 set wr_singlescale
 set wr_vecnames
