@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the CI runs of commits 35497f3 and d14c97c (`signoff run` of both configurations on a fresh clone, the same figures in both), except model_agreement, which is from `signoff sim` of its bench with the +-0.15 LSB points, at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
+Every figure below is from the CI run of commit a064e20 (`signoff run` of both configurations on a fresh clone) at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -26,10 +26,10 @@ Every figure below is from the CI runs of commits 35497f3 and d14c97c (`signoff 
 | worst transition error on the ramp, no mismatch (ramp) | | 0.250 LSB | 0.126 LSB | 0.251 LSB | 0.250 LSB | printed |
 | transition_yield: samples with all transitions within 0.35 LSB (transitions, 10 samples) | 95% | | 3 of 10 (within 0.25 LSB: 1 of 10) | | | open |
 | sine_error: largest code error, 31 MHz full-scale sine (sine31) | 1 LSB | 1 | 1 | 1 | no value (time step too small at 66.6 ns); 2 with gear integration | open at fast_cold |
-| aperture lag of the sine codes (sine31) | | 0.54 ns | 0.62 ns | 0.47 ns | 0.555 ns with gear | printed |
+| aperture lag of the sine codes (sine31) | | 0.53 ns | 0.585 ns | 0.505 ns | 0.555 ns with gear (40 conversions) | printed |
 | pair_decision: sampling edge to a valid row, 5 mV apart (pair_decision) | 1.6 ns | | 1.99 | 2.00 | | open |
 | pair_decision_extracted (signoff/slice_pair.toml, the extracted six-row pair among schematic blocks) | 1.6 ns | | 2.00 | 2.00 | | open |
-| sndr: -0.5 dBFS, 100 MHz, ten samples (model) | 23.5 dB | | 17.6 to 24.4 | 7.7 to 23.9 | | open |
+| sndr: -0.5 dBFS, 100 MHz, ten samples (model) | 23.5 dB | | 17.6 to 24.4 | 5.4 to 23.9 | | open |
 | sndr_nominal (project row): the same on the nominal devices (model) | 23.5 dB | 24.6 | | | | met |
 | model_agreement: model against transistor transitions, three samples | 0.15 LSB | 0.87 to 1.03 | | | | open |
 | logic_bench, logic_reset: RTL bench failures and unknown outputs after reset (Icarus) | 0 | 0, 0 | | | | met |
@@ -61,7 +61,7 @@ Two commands do all set-up on a fresh machine and need nothing beside the clone:
 | `make demo` | installs the Python packages, then runs the whole converter on a 31 MHz full-scale sine at the typical corner and prints each input at its sampling edge with the code that the converter gave |
 | `make check` | the test command: installs the Python packages, builds the gm/ID tables and the benches from source, runs pytest and then `signoff run` on every configuration in signoff/ |
 
-CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit d14c97c on a fresh clone, with nothing else running, took 10,750 s of user and 47 s of system CPU for make check (180 core-minutes) and 30 minutes on 8 cores. The error model's 21 runs took 37 s of analysis time each and the three model_agreement runs 416 s each (scripts/run_times.py). The model_agreement bench then dropped its +-0.05 LSB points, which brings its runs to about 245 s each (signoff sim at typ) and the whole CI to about 171 core-minutes. Eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
+CI runs `bash .ci/run`, which installs what it uses, calls `make check`, prints the wall and CPU time that it took, and then lists each bench's CPU time as ngspice's own analysis time of its runs (scripts/run_times.py). Every `signoff run` together must stay within 180 core-minutes, so that CI fits on a machine of two cores. The CI run of commit a064e20 on a fresh clone, with nothing else running, took 12,244 s of user and 55 s of system CPU for make check (205 core-minutes) and 32 minutes on 8 cores, over the budget. The same benches ran about a fifth slower than in the run of commit d14c97c, which took 180 core-minutes with more work (model_agreement at +-0.05 and +-0.15 LSB and sine31 at 40 conversions), so the CPU time of this machine moves by about a fifth from run to run. The error model's 21 runs took 43 s of analysis time each and the three model_agreement runs 267 s each (scripts/run_times.py). Eight extracted pairs would about double the converter benches, which is why they are not yet in it (signoff/pending).
 
 Other targets: `make sizing` prints every sized device with its reason, `make layout` draws the slice pair into build/gds and its picture into doc/slice_pair_layout.png, `make benches` writes the generated benches, `make review` runs the design review's block testbenches (doc/design_review.rst), `make plots` draws the datasheet's plots into doc/ and prints its tables (see below), `make model` runs the error model on ten samples at slow_cold, `make logic` and `make flow` run the output logic's benches, and `make crossings` runs each block's shortest testbench at the crossings of the ranges (ff at 1.08 V and 85 C, ss with bcs passives, ff with wcs passives).
 

@@ -40,14 +40,14 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | missing codes on the slow ramp (ramp) | 0 | 0 | 0 | | 0 | schematic |
 | largest code error, 31 MHz full-scale sine (sine31), typ, slow_cold, slow_hot | 1 | 1 | 1 | LSB | 1 | schematic |
 | the same at fast_cold | | | | LSB | 1 | no value: the run stops with a time step too small at 66.6 ns |
-| aperture lag of the 31 MHz codes (sine31) | 0.47 | 0.54 | 0.62 | ns | | schematic |
+| aperture lag of the 31 MHz codes (sine31) | 0.505 | 0.53 | 0.585 | ns | | schematic |
 | samples with every transition within 0.35 LSB, slow_cold (transitions, 10 samples) | | 30% | | | 95% | schematic |
 | the same within 0.25 LSB (stretch) | | 10% | | | 95% | schematic |
 | sampling edge to a valid row, 5 mV apart, slow_cold and slow_hot (pair_decision) | 1.994 | | 1.996 | ns | 1.6 | schematic |
 | the same on the extracted pair, signoff sim of signoff/slice_pair.toml before this revision | 1.99 | | 2.00 | ns | 1.6 | extracted pair among schematic blocks; not measured in the CI run, which reads 1.996 to 1.998 ns on the schematic pair |
 | power at 1.2 V, 27 C, full-scale sine, ladder and clock buffers included (power) | | 5.458 | | mW | 5.5 | schematic |
 | bias start-up after a supply ramp of 10 ns or 100 us (startup) | 410 | 610 | 828 | ns | 1000 | schematic |
-| SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 7.7 | | 24.4 | dB | 23.5 | model |
+| SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 5.4 | | 24.4 | dB | 23.5 | model |
 | the same on the nominal devices, typ (model, project row) | | 24.6 | | dB | 23.5 | model |
 | model transitions against the transistors' at typ, three samples (model_agreement) | 0.87 | | 1.03 | LSB | 0.15 | model and schematic |
 | input-referred noise, typ (model) | | 0.005 | | LSB rms | | estimate from .noise |
@@ -56,13 +56,13 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | output logic: hold slack at the fast Liberty corner (flow) | | 0.13 | | ns | 0 | routed logic |
 | output logic: detailed-route violations (flow) | | 0 | | | 0 | routed logic |
 
-The figures come from the CI runs of commits 35497f3 and d14c97c (`signoff run signoff/harflash.toml` and `signoff run signoff/slice_pair.toml` on a fresh clone, the same figures in both), whose netlists are those of this datasheet, and model_agreement from `signoff sim` of its bench with the +-0.15 LSB points. The SNDR figures are the error model's, with block parameters from the schematic at each corner and sample. The noise estimate is the model's noise_rms_lsb_estimate at typ, about 0.18 mV, from .noise of the track-and-hold and one preamp in track.
+The figures come from the CI run of commit a064e20 (`signoff run signoff/harflash.toml` and `signoff run signoff/slice_pair.toml` on a fresh clone), whose netlists and benches are those of this datasheet. The SNDR figures are the error model's, with block parameters from the schematic at each corner and sample. The noise estimate is the model's noise_rms_lsb_estimate at typ, about 0.18 mV, from .noise of the track-and-hold and one preamp in track.
 
 ## Timing
 
 ![CLK, DCLK and D](timing.png)
 
-The input is sampled on the falling edge of CLK. The output register takes the code on the rising edge of OCK, which DCLK follows through a pad driver, and D changes just after DCLK rises. Capture D on the falling edge of DCLK. A code is read 4.90 ns after its sampling edge at typ, at the second DCLK falling edge, so the latency is two conversions. The diagram is from the codes bench at typ on the schematic, in the CI run of commit 35497f3. The measured times in the table below come from review/clock_gen_timing.sp and a probe of pair_decision at slow_cold on the schematic.
+The input is sampled on the falling edge of CLK. The output register takes the code on the rising edge of OCK, which DCLK follows through a pad driver, and D changes just after DCLK rises. Capture D on the falling edge of DCLK. A code is read 4.90 ns after its sampling edge at typ, at the second DCLK falling edge, so the latency is two conversions. The diagram is from the codes bench at typ on the schematic, in the CI run of commit a064e20. The measured times in the table below come from review/clock_gen_timing.sp and a probe of pair_decision at slow_cold on the schematic.
 
 | event after the sampling edge | slow plan | measured |
 |---|---|---|
@@ -90,7 +90,7 @@ Power at 1.2 V, 27 C and 250 MS/s with a full-scale sine is given in the table a
 
 ## Static and dynamic performance
 
-The transfer curve, DNL and SNDR below come from the error model (model/), which converts long records through a behavioural copy of the converter with parameters from block benches at the corner and mismatch sample. Its window and reference currents come from a DC sweep of the converter's own devices, and its track-and-hold, kickback, memory, comparator thresholds and noise from block benches. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model takes no latch offset. The plots show the worst of ten samples at slow_cold, from `make model` on commit 35497f3 (the model bench through `signoff sim`, then `python3 -m model sweep`).
+The transfer curve, DNL and SNDR below come from the error model (model/), which converts long records through a behavioural copy of the converter with parameters from block benches at the corner and mismatch sample. Its window and reference currents come from a DC sweep of the converter's own devices, and its track-and-hold, kickback, memory, comparator thresholds and noise from block benches. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model takes no latch offset. The plots show the worst of ten samples at slow_cold, from `make model` on commit a064e20 (the model bench through `signoff sim`, then `python3 -m model sweep`).
 
 ![transfer curve](transfer.png)
 
@@ -100,16 +100,16 @@ The transfer curve, DNL and SNDR below come from the error model (model/), which
 
 ![spectrum at 100 MHz](spectrum_100mhz.png)
 
-At slow_cold nine of the ten samples read 23.48 to 24.36 dB at 100 MHz, and sample 8 reads 17.6 dB at every frequency, because slice 3's window current far from its window sits at its reference, so it flags at every input below -0.22 V. At slow_hot eight samples read 22.2 to 23.9 dB and samples 3 and 9 read 7.7 and 11.3 dB, because at several transitions neither slice's window current reaches the flag threshold and the register keeps the previous code. The model's transition yield over 1000 draws from the statistics of the ten slow_cold samples is 45% within 0.35 LSB and 23% within 0.25 LSB, which sample 8 drags down.
+At slow_cold nine of the ten samples read 23.47 to 24.36 dB at 100 MHz, and sample 8 reads 17.6 dB at every frequency, because slice 3's window current far from its window sits at its reference, so it flags at every input below -0.22 V. At slow_hot eight samples read 22.2 to 23.9 dB and samples 3 and 9 read 5.4 and 11.6 dB, because at several transitions neither slice's window current reaches the flag threshold and the register keeps the previous code. The model's transition yield over 1000 draws from the statistics of the ten slow_cold samples is 42% within 0.35 LSB and 21% within 0.25 LSB, which sample 8 drags down.
 
 | input frequency | worst SNDR of ten samples, slow_cold (model) |
 |---|---|
-| 9.9 MHz | 15.21 dB (seed 8) |
-| 31 MHz | 15.37 dB (seed 8) |
-| 50 MHz | 15.68 dB (seed 8) |
+| 9.9 MHz | 15.20 dB (seed 8) |
+| 31 MHz | 15.36 dB (seed 8) |
+| 50 MHz | 15.67 dB (seed 8) |
 | 75 MHz | 16.37 dB (seed 8) |
-| 100 MHz | 17.61 dB (seed 8), 23.48 dB without seed 8 |
-| 125 MHz | 18.98 dB (seed 8) |
+| 100 MHz | 17.60 dB (seed 8), 23.47 dB without seed 8 |
+| 125 MHz | 19.01 dB (seed 8) |
 
 On the schematic, the slow ramp gives a DNL of at most 0.375 LSB and no missing code at every corner, and the 31 MHz sine gives codes within 1 LSB of ideal at typ, slow_cold and slow_hot (table above).
 
@@ -134,6 +134,6 @@ Each open row is listed in signoff/pending with its reason and figure, and doc/d
 | sine_error at fast_cold | 1 LSB | no value under the configuration's integration; 2 LSB with gear | the strobes come too early at fast_cold for the preamp's recovery after large steps |
 | transition_yield | 95% | 30% (3 of 10 samples) | the latch follows flag timing, and the flags sit close to the window current at a transition |
 | pair_decision, pair_decision_extracted | 1.6 ns | 1.99 ns | the preamp remembers the previous full-scale sample, so the wrong row wins |
-| sndr | 23.5 dB | 7.7 dB worst (17.6 dB at slow_cold) | missing and far flags from thin flag margins |
+| sndr | 23.5 dB | 5.4 dB worst (17.6 dB at slow_cold) | missing and far flags from thin flag margins |
 | model_agreement | 0.15 LSB | 0.87 LSB | the latch's head start, which the model's block benches do not carry |
 | logic_setup_slack | 0 ns | -0.40 ns | the planned 0.5 ns from the ROM rows to OCK is shorter than the decode, the hold mux and the flop's setup |

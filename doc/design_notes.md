@@ -213,7 +213,7 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 
 ## Error model
 
-The model takes the window and reference currents of every slice from a DC sweep of the whole converter (benches/model/front_dc.sp), which instantiates the converter exactly as the converter benches do, clock buffer first. Every device then takes the same mismatch draw as in those benches for the same seed. This was checked by solving the operating point at -400 mV with seed 4 at typ in the composed codes deck and in the model's deck: the copy loads of slices 6 and 11 read 0.162969 and 0.160133 V in both. The track-and-hold, kickback and memory come from a step bench of the front end with all fifteen preamps on the hold node (benches/model/front_step.sp), the comparators' thresholds from a bench of sixteen comparators on the reference line (benches/model/comparators.sp), and the noise from .noise of the front end in track. These three have draws of their own, so they describe a sample of the same statistics, not the converter's own devices. At slow_cold one model run takes about 45 s of CPU (front_dc 8 s, front_step 11 s, comparators 21 s, noise 1 s, and the loading of the kit).
+The model takes the window and reference currents of every slice from a DC sweep of the whole converter (benches/model/front_dc.sp), which instantiates the converter exactly as the converter benches do, clock buffer first. Every device then takes the same mismatch draw as in those benches for the same seed. This was checked by solving the operating point at -400 mV with seed 4 at typ in the composed codes deck and in the model's deck: the copy loads of slices 6 and 11 read 0.162969 and 0.160133 V in both. The track-and-hold, kickback and memory come from a step bench of the front end with all fifteen preamps on the hold node (benches/model/front_step.sp), the comparators' thresholds from a bench of sixteen comparators on the reference line (benches/model/comparators.sp), and the noise from .noise of the front end in track. These three have draws of their own, so they describe a sample of the same statistics, not the converter's own devices. At slow_cold one model run took about 45 s of CPU with a 5 mV sweep, eleven step conversions and seven bisection steps (front_dc 8 s, front_step 11 s, comparators 21 s, noise 1 s, and the loading of the kit), and about 31 s at slow_hot after the cuts below.
 
 **Comparator bench too slow and not converging.** The first comparator bench bisected each threshold with a transient of its own after every `alter`, and took 125 s at slow_cold, most of it in the failed gmin and source stepping of each new operating point. It now stops just before CLK rises in each conversion, reads the flags, moves the trials and resumes, so the operating point is solved once (21 s). In one sample at slow_cold the operating point still failed with the converter's 1e11 shunt, and 1e9 on this bench alone lets it converge. At slow_cold PRE_B rose 2.46 ns after the bench's first edge, after the end of the first transient, so the flags are now read just before CLK rises.
 
@@ -225,7 +225,7 @@ The model takes the window and reference currents of every slice from a DC sweep
 1. Transitions at the plain crossing of neighbouring copy currents, without the pedestal, sample 1: 1.39 LSB. Transitions 4, 9 and 13 lay more than 0.15 LSB from the model's, with all four points of each on one side, and the flag margins of the slices at those transitions were 0.13 to 0.30 IB, so no flag was missing.
 2. The model as kept (pedestal, track-and-hold, comparator thresholds, no latch offset), samples 1 to 3 with the +-0.05 and +-0.15 LSB points: 1.03 and 0.87 LSB in samples 2 and 3 (transitions 5, 8, 11 and 12, and 7 and 11). In sample 1 the converter deck stopped with a time step too small on CLK at 239 ns, so it gave no value. With the +-0.15 LSB points alone (below) the three samples read 1.02, 1.03 and 0.87 LSB.
 3. Latch offsets and unresolved band from the latch bench above, samples 2 and 3, compared with the records of attempt 2: further from the transistors, not kept.
-The +-0.05 LSB points were dropped from the bench, because with them the whole CI took 10,797 s of CPU (180 core-minutes, commit d14c97c on a fresh clone with nothing else running), at the budget, and they only refine a figure that the row judges at 0.15 LSB. The next CI run (commit 9616812, fresh clone, nothing else running) still took 11,748 s of user and 50 s of system CPU (197 core-minutes), every bench about 10% slower than in the run before, so the CPU time of one commit moves by about a tenth between runs. sine31 was then cut to 32 conversions (four periods of the sine, 0 wrong codes over 1 LSB at typ with an aperture lag of 0.53 ns), and the model bench to a front-end sweep at 8 mV steps, a step bench without the +-0.15 V pedestal levels and five bisection steps of the comparators (about 31 s a run at slow_hot against 43 s). The misses are of the size of DR17's latch head start, which depends on when each flag of the converter's own devices rises, and which no block bench with draws of its own can give. Closing the row needs the latch to decide on currents that do not depend on flag timing (DR17, DR19).
+The +-0.05 LSB points were dropped from the bench, because with them the whole CI took 10,797 s of CPU (180 core-minutes, commit d14c97c on a fresh clone with nothing else running), at the budget, and they only refine a figure that the row judges at 0.15 LSB. The next CI run (commit 9616812, fresh clone, nothing else running) still took 11,748 s of user and 50 s of system CPU (197 core-minutes), every bench about 10% slower than in the run before, so the CPU time of one commit moves by about a tenth between runs. sine31 was then cut to 32 conversions (four periods of the sine, 0 wrong codes over 1 LSB at typ with an aperture lag of 0.53 ns), and the model bench to a front-end sweep at 8 mV steps, a step bench without the +-0.15 V pedestal levels and five bisection steps of the comparators (about 31 s a run at slow_hot against 43 s). The CI run of commit a064e20 that followed took 12,244 s of user and 55 s of system CPU (205 core-minutes), with the ramp at 880 s and a transitions sample at 461 s a run against 727 and 361 s in the run of d14c97c, so the machine ran about a fifth slower again and the cuts did not show. The budget stays open (cpu_budget in signoff/pending); the remaining levers are the benches of the locked rows themselves. The misses are of the size of DR17's latch head start, which depends on when each flag of the converter's own devices rises, and which no block bench with draws of its own can give. Closing the row needs the latch to decide on currents that do not depend on flag timing (DR17, DR19).
 
 **sndr (23.5 dB), model figures.** signoff sim of the model bench, ten samples each, schematic block benches: at slow_cold nine samples read 23.48 to 24.36 dB and sample 8 reads 17.6 dB, because slice 3's window current far from its window sits at its reference and it flags at every input below -0.22 V, which ORs its Gray word into the code. At slow_hot eight samples read 22.2 to 23.9 dB and samples 3 and 9 read 7.7 and 11.3 dB, because at several transitions the window current of both slices lies within 0.02 IB of the flag threshold, so neither flags and the register keeps the previous code. The nominal devices read 24.6 dB at typ and 24.2 dB at slow_hot. Both failures are the flag margins of DR16. Two reference levels were tried through the model alone, ten samples at each slow corner, and not kept:
 1. Reference tail at 4.75 units instead of 5 (Iref 1.19 IB): slow_hot 22.2 to 23.9 dB, so the missing flags at the transitions are gone but nine samples still read under 23.5 dB; slow_cold 23.54 to 24.30 dB in eight samples, and samples 7 and 8 read -21.9 and 11.4 dB because far slices now flag.
