@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from . import measure, stimulus
+from . import measure, post, stimulus
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -106,6 +106,13 @@ def load_node(slice_index, node):
     return f"v(xdut.xpair{pair}.x{half}.xcmp.{node})"
 
 
+def bench_writer():
+    """scripts/benches.py, which writes the converter benches and their input sources."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import benches
+    return benches
+
+
 # Static window currents in place
 
 def front_dc(folder, header, netlist):
@@ -136,10 +143,7 @@ STEP_SAVES = ["v(clk)", "v(trk)", "v(cmp)", "v(vinp)", "v(vinn)", "v(holdp)", "v
 
 
 def front_step(folder, header, netlist):
-    times, values = stimulus.staircase(STEP_POINTS)
-    source = "\n".join([
-        "vinp inp_source 0 pwl(" + " ".join(f"{t * 1e9:.4f}n {stimulus.COMMON_MODE + v / 2:.6f}" for t, v in zip(times, values)) + ")",
-        "vinn inn_source 0 pwl(" + " ".join(f"{t * 1e9:.4f}n {stimulus.COMMON_MODE - v / 2:.6f}" for t, v in zip(times, values)) + ")"])
+    source = bench_writer().staircase_input(STEP_POINTS)
     stop = stimulus.edge(stimulus.WARMUP + STEP_POINTS.size) + 0.5e-9
     body = ((DECKS / "front_step.sp").read_text().replace("@INPUT@", source)
             .replace("@FIRST_EDGE@", f"{(stimulus.FIRST_EDGE - 25e-12) * 1e9:.3f}n")
@@ -354,8 +358,7 @@ def model_transitions(params_path):
 
 def converter_deck(folder, points, header, netlist):
     """The converter bench on the given points, written as scripts/benches.py writes the transitions bench."""
-    sys.path.insert(0, str(ROOT / "scripts"))
-    import benches
+    benches = bench_writer()
     body = benches.HEADER.format(title="harflash at the model's transitions", include="netlist/harflash.sp",
                                  sources=benches.sources(), input=benches.staircase_input(points))
     body = "\n".join(line for line in body.splitlines() if not line.startswith((".include", ".param", "* Generated")))
@@ -371,13 +374,7 @@ def agreement(folder):
     points = stimulus.agreement_points(transitions)
     deck = converter_deck(folder, points, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
     run(folder, deck, ["wave.txt"])
-    from . import post
-    time, table = measure.read_wrdata(folder / "wave.txt", list(post.COLUMNS.values()))
-    waves = {key: table[name] for key, name in post.COLUMNS.items()}
-    found = measure.conversions(time, waves, params["vdd"], start=stimulus.judged_from())
-    if found.vin.size < points.size:
-        raise BenchError(f"{found.vin.size} conversions read out of {points.size}; the record is cut short")
-    record = measure.Record(found.vin[:points.size], found.code[:points.size], found.valid[:points.size])
+    record, _ = post.record(folder, params["vdd"], "model_agreement", points.size)
     for index, (vin, code, valid) in enumerate(zip(record.vin, record.code, record.valid)):
         print(f"model_bench: conversion {index:2d} vin {vin * 1e3:+8.2f} mV code {code:2d}{'' if valid else ' invalid'}", file=sys.stderr)
     gaps = measure.agreement_gaps(record, transitions, stimulus.AGREEMENT_OFFSETS)

@@ -43,12 +43,15 @@ def pair_decisions(folder, vdd):
     return times
 
 
-def record(folder, vdd, bench):
-    """The bench's conversions, and the input waveform with its sampling edges for the aperture lag."""
+def record(folder, vdd, bench, wanted=None):
+    """The bench's conversions, and the input waveform with its sampling edges for the aperture lag.
+
+    wanted is the number of conversions, by default the bench's own.
+    """
     time, table = measure.read_wrdata(pathlib.Path(folder) / "wave.txt", list(COLUMNS.values()))
     waves = {key: table[name] for key, name in COLUMNS.items()}
     found = measure.conversions(time, waves, vdd, start=stimulus.judged_from())
-    wanted = EXPECTED[bench]()
+    wanted = EXPECTED[bench]() if wanted is None else wanted
     if found.vin.size < wanted:
         raise measure.MeasureError(f"{bench}: {found.vin.size} conversions read out of {wanted}; the record is cut short")
     keep = slice(0, wanted)
