@@ -281,6 +281,210 @@ def comparator_params(text):
     return {"flag_offset_v": [echoed(text, f"flag_offset_{c}") for c in range(CODES)]}
 
 
+# Unresolved band of the decision latch
+
+# Both window diodes sit below the reference line by a common level, at which each copy-load
+# voltage lies above its reference load by the converter's median margin at a transition, and
+# their trial difference runs over +-LATCH_SPAN_V.
+LATCH_SPAN_V = 0.030
+# bisection steps of the balance, then of edges a and b
+LATCH_STEPS = (5, 6, 6)
+LATCH_READS = sum(LATCH_STEPS)
+LATCH_COMMON_SWEEP = (-0.060, 0.010, 0.002)
+LATCH_FIRST_EDGE = 0.5e-9
+LATCH_CHANGE = 3.6e-9
+LATCH_READ_AFTER_PRECHARGE = 20e-12
+LATCH_READ_BEFORE_CLOCK = 0.3e-9
+LATCH_LEVELS = ["v(common)", "v(xlower.xa)", "v(xlower.xb)", "v(xupper.xa)", "v(xupper.xb)"]
+LATCH_SAVES = ["v(clk)", "v(pre_b)", "v(ock)", "v(won_lower)", "v(won_upper)"]
+
+
+def transition_margin(params):
+    """Median over the transitions of the copy-load voltage where two neighbours' copies cross, above their reference loads."""
+    grid = np.asarray(params["grid_v"])
+    copy = np.asarray(params["copy_v"])
+    reference = np.asarray(params["reference_v"])
+    margins = []
+    for k in range(1, CODES):
+        difference = copy[k] - copy[k - 1]
+        rising = np.flatnonzero((difference[:-1] < 0) & (difference[1:] >= 0))
+        if rising.size == 0:
+            continue
+        i = rising[0]
+        share = -difference[i] / (difference[i + 1] - difference[i])
+        level = copy[k][i] + share * (copy[k][i + 1] - copy[k][i])
+        margins.append(level - (reference[k] + reference[k - 1]) / 2)
+    if len(margins) < (CODES - 1) // 2:
+        raise BenchError(f"the copies of neighbouring slices cross at only {len(margins)} of {CODES - 1} transitions")
+    return float(np.median(margins)), grid
+
+
+def latch_levels_control():
+    start, stop, step = LATCH_COMMON_SWEEP
+    return "\n".join([".control", "option numdgt=7", "option rshunt=1e9", f"dc vcommon {start} {stop} {step}", "set wr_singlescale", "set wr_vecnames",
+                      "wrdata latch_levels.txt " + " ".join(LATCH_LEVELS[1:]), ".endc"])
+
+
+def latch_common(path, margin):
+    """Common level at which the two comparators' copy loads lie margin above their reference loads."""
+    common, wave = measure.read_wrdata(path, LATCH_LEVELS[1:])
+    above = ((wave["v(xlower.xa)"] - wave["v(xlower.xb)"]) + (wave["v(xupper.xa)"] - wave["v(xupper.xb)"])) / 2
+    if common.size < 3 or np.any(np.diff(common) <= 0) or np.any(np.diff(above) >= 0):
+        raise BenchError(f"{path}: the copy loads do not fall as the common level rises")
+    if not above[-1] <= margin <= above[0]:
+        raise BenchError(f"{path}: a margin of {margin * 1e3:.1f} mV lies outside the swept {above[-1] * 1e3:.1f} to {above[0] * 1e3:.1f} mV")
+    return float(np.interp(margin, above[::-1], common[::-1]))
+
+
+def latch_check_control(common):
+    """Two conversions at the span's lower and upper end, recorded whole for latch_check_params."""
+    change = LATCH_FIRST_EDGE + LATCH_CHANGE
+    stop = LATCH_FIRST_EDGE + stimulus.PERIOD + LATCH_CHANGE
+    lines = [".control", "option numdgt=7", "option rshunt=1e9",
+             f"alter vcommon dc = {common:.6f}", f"alter vtrial dc = {-LATCH_SPAN_V}",
+             f"stop when time = {change * 1e9:.3f}n", f"tran 10p {stop * 1e9:.3f}n 0 50p",
+             f"alter vtrial dc = {LATCH_SPAN_V}", "resume",
+             "set wr_singlescale", "set wr_vecnames", "wrdata latch_check.txt " + " ".join(LATCH_SAVES),
+             "rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def latch_check_params(path, vdd):
+    """Delays from the sampling edge to the first and the last read of the rows in each conversion.
+
+    The ROM evaluates from PRE_B's rise, and the register takes its word at OCK, so a row that is up
+    at any time between PRE_B's rise and the Gray decode's time before OCK pulls its columns. The
+    rows are read 20 ps after PRE_B rises and 0.3 ns before OCK rises, and a row counts as read where
+    either read finds it up. At the lower end of the span the lower slice must win alone and at the
+    upper end the upper one, by its latch or because the other slice no longer flags, so the span
+    holds the whole band.
+    """
+    if not np.isfinite(vdd):
+        raise BenchError("no supply voltage (SIGNOFF_VDD)")
+    time, wave = measure.read_wrdata(path, LATCH_SAVES)
+    half = vdd / 2
+    edges = measure.crossings(time, wave["v(clk)"], half, "fall")
+    if edges.size != 2:
+        raise BenchError(f"{path}: {edges.size} sampling edges, not 2")
+    precharge_ends = measure.crossings(time, wave["v(pre_b)"], half, "rise")
+    clocks = measure.crossings(time, wave["v(ock)"], half, "rise")
+    delays = []
+    for n, (edge, winner) in enumerate(zip(edges, ("won_lower", "won_upper"))):
+        found = []
+        for name, events in (("PRE_B", precharge_ends), ("OCK", clocks)):
+            inside = events[(events > edge) & (events < edge + stimulus.PERIOD)]
+            if inside.size != 1:
+                raise BenchError(f"{path}: conversion {n}: {inside.size} rises of {name}")
+            found.append(float(inside[0]))
+        first, last = found[0] + LATCH_READ_AFTER_PRECHARGE, found[1] - LATCH_READ_BEFORE_CLOCK
+        if last <= first:
+            raise BenchError(f"{path}: conversion {n}: OCK rises {(found[1] - found[0]) * 1e9:.2f} ns after PRE_B, too soon to read the rows")
+        read = {name: bool(np.any(measure.at(time, wave[f"v({name})"], [first, last]) > half)) for name in ("won_lower", "won_upper")}
+        if not read[winner] or sum(read.values()) != 1:
+            raise BenchError(f"{path}: conversion {n} at a trial of {(-1) ** (n + 1) * LATCH_SPAN_V * 1e3:+.0f} mV: "
+                             f"rows {read}; the span does not hold the band")
+        delays.append((first - edge, last - edge))
+    return tuple(float(value) for value in np.mean(delays, axis=0))
+
+
+def latch_band_control(vdd, read_delays, common):
+    """Bisection of the latch's band edges, then the copy-load difference at each edge.
+
+    Edge a is the least trial at which the upper slice's row is read (alone or with the lower one),
+    edge b the least at which the lower one's is no longer read. First the latch's own balance, the
+    trial at which its two outputs stand equal at the last read, is bisected at the common level
+    given, and the common level is then lowered by half the trial there, so that at the balance the
+    slice with less current still lies the given margin above its reference, as both slices do at
+    the converter's transitions. Edges a and b are then bisected at that level. Each conversion is
+    read at the two instants of latch_check_params, and the trial changes at the last one.
+    """
+    phases = [(0, "upper_last > lower_last"), (1, "upper > {half}"), (2, "lower < {half}")]
+    count = LATCH_READS
+    phase_of = [phase for phase, steps in enumerate(LATCH_STEPS) for _ in range(steps)]
+    reads = [LATCH_FIRST_EDGE + n * stimulus.PERIOD + delay for n in range(count) for delay in read_delays]
+    loads = [LATCH_FIRST_EDGE + n * stimulus.PERIOD + 0.3e-9 for n in (count, count + 1)]
+    end = loads[-1] + 0.1e-9
+    lines = [".control", "option numdgt=7", "option rshunt=1e9", f"alter vcommon dc = {common:.6f}", "alter vtrial dc = 0",
+             f"let low = vector({len(phases)}) * 0 - {LATCH_SPAN_V}", f"let high = vector({len(phases)}) * 0 + {LATCH_SPAN_V}"]
+    lines += [f"stop when time = {instant * 1e9:.4f}n" for instant in reads + loads]
+    lines += [f"tran 10p {end * 1e9:.3f}n 0 50p"]
+    for n in range(count):
+        phase, test = phases[phase_of[n]]
+        # first read, then the last; a row counts where either read finds it up
+        lines += ["let last = length(time) - 1", "let lower_first = v(won_lower)[last]", "let upper_first = v(won_upper)[last]",
+                  "resume", "let last = length(time) - 1", "let lower_last = v(won_lower)[last]", "let upper_last = v(won_upper)[last]",
+                  "let lower = (lower_first + lower_last + abs(lower_first - lower_last)) / 2",
+                  "let upper = (upper_first + upper_last + abs(upper_first - upper_last)) / 2",
+                  f"let trial = (low[{phase}] + high[{phase}]) / 2",
+                  f"echo \"latch_read_{n} = $&trial $&lower $&upper\"",
+                  "if " + test.format(half=vdd / 2), f"let high[{phase}] = trial", "else", f"let low[{phase}] = trial", "end"]
+        if n == LATCH_STEPS[0] - 1:
+            lines += [f"let balance = (low[0] + high[0]) / 2", f"let shifted = {common:.6f} - abs(balance) / 2",
+                      "echo \"latch_balance = $&balance\"", "echo \"latch_common = $&shifted\"", "alter vcommon dc = $&shifted"]
+        # the next read's phase, and after the last read edge a again, for its copy loads
+        following = phase_of[n + 1] if n + 1 < count else 1
+        lines += [f"let next = (low[{following}] + high[{following}]) / 2", "alter vtrial dc = $&next", "resume"]
+    for phase, name in ((1, "a"), (2, "b")):
+        lines += ["let last = length(time) - 1", f"let trial = (low[{phase}] + high[{phase}]) / 2",
+                  "let load = v(xupper.xa)[last] - v(xlower.xa)[last]",
+                  f"echo \"latch_edge_{name} = $&trial\"", f"echo \"latch_load_{name} = $&load\""]
+        if name == "a":
+            lines += ["let next = (low[2] + high[2]) / 2", "alter vtrial dc = $&next"]
+        lines += ["resume"]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines)
+
+
+def latch_reads(text):
+    """Each bisection read as (trial, lower row, upper row), in order."""
+    found = re.findall(r"^\"?latch_read_(\d+) = (\S+) (\S+) (\S+?)\"?\s*$", text, re.M)
+    if [int(index) for index, *_ in found] != list(range(LATCH_READS)):
+        raise BenchError(f"the latch log holds reads {[index for index, *_ in found]}, not 0 to {LATCH_READS - 1}")
+    try:
+        return np.array([[float(value) for value in values] for _, *values in found])
+    except ValueError:
+        raise BenchError("the latch log holds an unreadable read") from None
+
+
+def latch_params(text, vdd):
+    """Half-width of the band where both rows rise, in copy-load volts of the two slices' difference.
+
+    A read where neither row rose fails, because the model takes a latch that raises one row or both.
+    The band's centre is printed but not taken: it is this bench's own draw, not the converter's.
+    """
+    reads = latch_reads(text)
+    neither = (reads[:, 1] < vdd / 2) & (reads[:, 2] < vdd / 2)
+    if np.any(neither):
+        raise BenchError(f"neither row rose at a trial of {reads[neither][0, 0] * 1e3:+.2f} mV")
+    edges = {name: echoed(text, f"latch_edge_{name}") for name in "ab"}
+    loads = {name: echoed(text, f"latch_load_{name}") for name in "ab"}
+    resolution = 2 * LATCH_SPAN_V / 2 ** min(LATCH_STEPS[1:])
+    for name, value in edges.items():
+        if abs(abs(value) - LATCH_SPAN_V) < 1.5 * resolution:
+            raise BenchError(f"latch edge {name} lies at the end of its bisection span")
+    if edges["b"] < edges["a"] - 2 * resolution:
+        raise BenchError(f"the lower row falls at {edges['b'] * 1e3:+.2f} mV before the upper one rises at {edges['a'] * 1e3:+.2f} mV")
+    band = max(0.0, loads["b"] - loads["a"]) / 2
+    print(f"model_bench: latch band {band * 1e3:.2f} mV of copy load about {(loads['a'] + loads['b']) / 2 * 1e3:+.2f} mV (not taken), "
+          f"common level {echoed(text, 'latch_common') * 1e3:+.2f} mV", file=sys.stderr)
+    return {"unresolved_band_v": band}
+
+
+def latch(folder, header, netlist, vdd, levels):
+    """The latch's unresolved band at the converter's median copy level at a transition (levels: front_dc's parameters)."""
+    margin, _ = transition_margin(levels)
+    body = (DECKS / "latch.sp").read_text()
+    sweep = write_deck(folder, "latch_levels", body.replace("@CONTROL@", latch_levels_control()), header, netlist)
+    run(folder, sweep, ["latch_levels.txt"])
+    common = latch_common(folder / "latch_levels.txt", margin)
+    print(f"model_bench: latch at a copy margin of {margin * 1e3:.1f} mV, common level {common * 1e3:+.2f} mV", file=sys.stderr)
+    check = write_deck(folder, "latch_check", body.replace("@CONTROL@", latch_check_control(common)), header, netlist)
+    run(folder, check, ["latch_check.txt"])
+    delays = latch_check_params(folder / "latch_check.txt", vdd)
+    deck = write_deck(folder, "latch", body.replace("@CONTROL@", latch_band_control(vdd, delays, common)), header, netlist)
+    return latch_params(run(folder, deck), vdd)
+
+
 # Noise estimate
 
 def noise(folder, header, netlist):
@@ -306,8 +510,10 @@ def parameters(folder):
     params |= front_step(folder, header, netlist)
     params |= comparators(folder, header, netlist, vdd)
     params |= noise(folder, header, netlist)
-    # The latches' own offsets and unresolved band are not measured, so the model takes none.
-    params |= {"latch_offset_v": [0.0] * (CODES - 1), "unresolved_band_v": 0.0, "unresolved_codes": unresolved_codes()}
+    params |= latch(folder, header, netlist, vdd, params)
+    # A latch's offset depends on the draws of the converter's own devices and on when each flag
+    # rises, which no block bench with draws of its own gives, so the model takes none.
+    params |= {"latch_offset_v": [0.0] * (CODES - 1), "unresolved_codes": unresolved_codes()}
     (folder / "params.json").write_text(json.dumps(params, indent=1))
     return params
 

@@ -103,7 +103,7 @@ The package model/ converts any input through a behavioural copy of the converte
 | `python3 -m model transitions PARAMS.json` | the fifteen static transitions in volts |
 | `python3 -m model sweep PARAMS.json ... --out DIR` | SNDR from 10 to 125 MHz for each sample, the transition yield at 0.35 and 0.25 LSB over 1000 draws, and DIR/model_results.json for the plots |
 
-The parameter file comes from the model's block benches, which harflash/model_bench.py runs through the corner's header and netlist that signoff gives the `model` command bench. The window and reference currents of every slice come from a DC sweep of the whole converter (benches/model/front_dc.sp), instantiated exactly as in the converter benches, so that each device takes the same mismatch draw for the same seed. The track time constant, aperture delay, pedestal, droop, tap kick and memory come from a step bench of the front end with all fifteen preamps (benches/model/front_step.sp), the comparators' thresholds from sixteen comparators bisected in one transient (benches/model/comparators.sp), and the noise estimate from .noise of the front end in track (benches/model/noise.sp). These three have mismatch draws of their own. The latches' offsets and unresolved band are not measured, so the model takes none (signoff/pending). The `model_agreement` bench then converts each of the model's fifteen transitions at +-0.15 LSB on the transistors of the same sample, so a transition within 0.15 LSB reads 0.15 and any other reads at least 0.5. `make model` runs the model bench on ten samples at slow_cold and then the sweep into build/model.
+The parameter file comes from the model's block benches, which harflash/model_bench.py runs through the corner's header and netlist that signoff gives the `model` command bench. The window and reference currents of every slice come from a DC sweep of the whole converter (benches/model/front_dc.sp), instantiated exactly as in the converter benches, so that each device takes the same mismatch draw for the same seed. The track time constant, aperture delay, pedestal, droop, tap kick and memory come from a step bench of the front end with all fifteen preamps (benches/model/front_step.sp), the comparators' thresholds from sixteen comparators bisected in one transient (benches/model/comparators.sp), and the noise estimate from .noise of the front end in track (benches/model/noise.sp). The unresolved band of a decision latch comes from two comparators and one latch (benches/model/latch.sp): their window diodes are set to the median copy level of the converter's transitions, taken from the DC sweep, and the band's two edges are bisected on the same latch, each conversion read when the ROM starts to evaluate. These four have mismatch draws of their own. The model takes no latch offset, because a latch's offset follows the draws of the converter's own devices and the times at which its two flags rise, which no block bench with draws of its own gives. The `model_agreement` bench then converts each of the model's fifteen transitions at +-0.15 LSB on the transistors of the same sample, so a transition within 0.15 LSB reads 0.15 and any other reads at least 0.5. `make model` runs the model bench on ten samples at slow_cold and then the sweep into build/model.
 
 Note that the pedestal is looked up at the tracked value just before the switch opens, and the next track phase starts from the held value with its pedestal. A record starts from 0 V held and code 0 in the register, and two warm-up conversions are left out of it. The yield draws every transition on its own from its mean and sigma across the samples, so it needs two samples or more. The noise is drawn from the parameter file's seed unless you give `--seed`. An ideal parameter set (tests/cases/model_ideal.json) reads 25.89 dB, a DNL of 1/64 LSB (the ramp step) and transitions within 1 uV of ideal.
 

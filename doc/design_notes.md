@@ -219,13 +219,24 @@ The model takes the window and reference currents of every slice from a DC sweep
 
 **A transition outside the sweep stopped the model.** At slow_cold sample 8, slice 3 flags at every input below -0.22 V, so transition 1 never happens inside the sweep and the model stopped. A transition that never happens is now placed at the sweep's end on its side, so its error reads at least the distance to that end.
 
-**Latch offsets (not kept).** A bench of sixteen comparators and fifteen latches on ideal copy drives bisected each latch's edges in one transient. With a chain of trials that set all fifteen differences at once, the absolute levels drifted by up to 50 mV of trial, slices at the top stopped flagging and the edges ran to the end of the span. With the odd latches bisected first and the even ones next, each latch's lower edge and the steps that left it unresolved gave offsets up to 0.33 IB and bands of 1 to 14 mV of copy load. With those offsets the model's transitions at typ lay further from the transistors' than without them (samples 2 and 3, up to 0.30 and 0.17 LSB outside the transistors' brackets against 0.15 and 0.15 without), so the bench was not kept and the model takes no latch offset (pending row model_latch).
+**Latch offsets (not kept).** A bench of sixteen comparators and fifteen latches on ideal copy drives bisected each latch's edges in one transient. With a chain of trials that set all fifteen differences at once, the absolute levels drifted by up to 50 mV of trial, slices at the top stopped flagging and the edges ran to the end of the span. With the odd latches bisected first and the even ones next, each latch's lower edge and the steps that left it unresolved gave offsets up to 0.33 IB and bands of 1 to 14 mV of copy load. With those offsets the model's transitions at typ lay further from the transistors' than without them (samples 2 and 3, up to 0.30 and 0.17 LSB outside the transistors' brackets against 0.15 and 0.15 without), so the bench was not kept and the model takes no latch offset. The latch's unresolved band now comes from the bench below.
+
+**Unresolved band of the decision latch.** benches/model/latch.sp holds two comparators, the latch between them and the two outer latches, with each window diode set by an ideal source to the reference line plus a common level and half a trial difference. The common level comes from a DC sweep of the same deck, so that each copy load lies above its reference load by the median margin of the converter's own transitions (the crossing of neighbouring copy loads in the model's DC sweep, 8 to 25 mV over the samples). The balance of the latch's outputs is bisected first, the common level is lowered by half the trial there, so that the weaker slice keeps the margin at the balance, and then the least trial at which the upper row is read and the least at which the lower row is no longer read are bisected. The band is half the copy-load difference between those two trials.
+- A first cut read the rows 20 ps after PRE_B rises. At slow_cold the rows of a close pair rise only after PRE_B, so a pair at its balance read neither row and the bench stopped. The ROM pulls its columns wherever a row is up between PRE_B's rise and the Gray decode before OCK, so a row now counts where it is up 20 ps after PRE_B or 0.3 ns before OCK.
+- With a fixed common level of 20 mV and then 30 mV of trial below the reference the band read 24 and 32 mV of copy load at typ, so the band depends on the level, and the level is now taken from the converter's transitions.
+- The latch's own offset in this bench reads up to 16 mV of copy load. It is printed and not taken, as above.
+- Figures (signoff sim of the model bench, schematic): slow_cold 0 to 1.2 mV over the nominal devices and ten samples, slow_hot 1.2 to 8.4 mV, typ 3.7 to 11.2 mV (nominal and samples 1 to 3). The model's SNDR moved by under 0.1 dB at the slow corners. About 10 s of CPU a run.
+- The model_agreement records of the CI run of a064e20 point the same way: every transition that missed there did so on the side that the OR of the two Gray words gives, which is what an unresolved band does. With the band, the model's transitions of samples 1 to 3 lie 0 to 0.17 LSB outside the transistors' brackets from two runs, against 0 to 0.16 without it, and with a 32 mV band (the 30 mV common level) within 0.10 LSB in samples 2 and 3 but 0.34 LSB at transition 4 of sample 1. So part of the transistors' misses is the unresolved band, and the rest follows the flags' timing, as DR17 says.
 
 **model_agreement (0.15 LSB), attempts.** Each is a run of the model_agreement bench at typ or the same comparison on its records.
 1. Transitions at the plain crossing of neighbouring copy currents, without the pedestal, sample 1: 1.39 LSB. Transitions 4, 9 and 13 lay more than 0.15 LSB from the model's, with all four points of each on one side, and the flag margins of the slices at those transitions were 0.13 to 0.30 IB, so no flag was missing.
 2. The model as kept (pedestal, track-and-hold, comparator thresholds, no latch offset), samples 1 to 3 with the +-0.05 and +-0.15 LSB points: 1.03 and 0.87 LSB in samples 2 and 3 (transitions 5, 8, 11 and 12, and 7 and 11). In sample 1 the converter deck stopped with a time step too small on CLK at 239 ns, so it gave no value. With the +-0.15 LSB points alone (below) the three samples read 1.02, 1.03 and 0.87 LSB.
 3. Latch offsets and unresolved band from the latch bench above, samples 2 and 3, compared with the records of attempt 2: further from the transistors, not kept.
 The +-0.05 LSB points were dropped from the bench, because with them the whole CI took 10,797 s of CPU (180 core-minutes, commit d14c97c on a fresh clone with nothing else running), at the budget, and they only refine a figure that the row judges at 0.15 LSB. The next CI run (commit 9616812, fresh clone, nothing else running) still took 11,748 s of user and 50 s of system CPU (197 core-minutes), every bench about 10% slower than in the run before, so the CPU time of one commit moves by about a tenth between runs. sine31 was then cut to 32 conversions (four periods of the sine, 0 wrong codes over 1 LSB at typ with an aperture lag of 0.53 ns), and the model bench to a front-end sweep at 8 mV steps, a step bench without the +-0.15 V pedestal levels and five bisection steps of the comparators (about 31 s a run at slow_hot against 43 s). The CI run of commit a064e20 that followed took 12,244 s of user and 55 s of system CPU (205 core-minutes), with the ramp at 880 s and a transitions sample at 461 s a run against 727 and 361 s in the run of d14c97c, so the machine ran about a fifth slower again and the cuts did not show. The budget stays open (cpu_budget in signoff/pending); the remaining levers are the benches of the locked rows themselves. The misses are of the size of DR17's latch head start, which depends on when each flag of the converter's own devices rises, and which no block bench with draws of its own can give. Closing the row needs the latch to decide on currents that do not depend on flag timing (DR17, DR19).
+
+**cpu_budget (180 core-minutes), the maximum time step.** The converter decks step at most 50 ps, and about three quarters of a ramp's 13,321 time points sit at that limit, so a longer limit was the one option left that could cut the two benches that take two thirds of the CPU. Each attempt ran the transitions bench on samples 1 to 4 at slow_cold through `signoff sim`, against the records of the CI run of a064e20:
+1. 100 ps: 273 to 283 s a sample against 481 to 506 s, but 15 of 240 conversions read other codes, some far off (sample 4 read 10 and 13 for inputs next to transition 1), so 50 ps is not converged for a converter whose far slices sit this close to their flag thresholds. Not kept.
+2. 75 ps: samples 3 and 4 stopped with a time step too small on CLK (sample 3 at 215 ns). Not kept; the codes bench at slow_cold read no wrong code.
 
 **sndr (23.5 dB), model figures.** signoff sim of the model bench, ten samples each, schematic block benches: at slow_cold nine samples read 23.48 to 24.36 dB and sample 8 reads 17.6 dB, because slice 3's window current far from its window sits at its reference and it flags at every input below -0.22 V, which ORs its Gray word into the code. At slow_hot eight samples read 22.2 to 23.9 dB and samples 3 and 9 read 7.7 and 11.3 dB, because at several transitions the window current of both slices lies within 0.02 IB of the flag threshold, so neither flags and the register keeps the previous code. The nominal devices read 24.6 dB at typ and 24.2 dB at slow_hot. Both failures are the flag margins of DR16. Two reference levels were tried through the model alone, ten samples at each slow corner, and not kept:
 1. Reference tail at 4.75 units instead of 5 (Iref 1.19 IB): slow_hot 22.2 to 23.9 dB, so the missing flags at the transitions are gone but nine samples still read under 23.5 dB; slow_cold 23.54 to 24.30 dB in eight samples, and samples 7 and 8 read -21.9 and 11.4 dB because far slices now flag.
