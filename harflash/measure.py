@@ -339,6 +339,18 @@ def levels(codes):
     return (np.asarray(codes, float) - (CODES - 1) / 2) * LSB
 
 
+def first_rises(time, waves, edge, hold_end, level):
+    """Time from the sampling edge to each wave's first rise through level in the hold phase, or None."""
+    window = (time >= edge) & (time <= hold_end)
+    if window.sum() < 2:
+        raise MeasureError("the hold phase holds fewer than two points of the record")
+    found = {}
+    for name, wave in waves.items():
+        rise = crossings(time[window], wave[window], level, "rise")
+        found[name] = float(rise[0] - edge) if rise.size else None
+    return found
+
+
 def decision_time(time, right, wrong, edge, hold_end, level):
     """Time from the sampling edge until the right row crosses level, or hold_end - edge where it
     does not by then or where any wrong row crosses level in the hold phase."""

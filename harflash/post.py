@@ -16,16 +16,26 @@ EXPECTED = {"codes": lambda: stimulus.code_points().size, "codes_swing": lambda:
             "pair_decision": lambda: stimulus.pair_points().size}
 ROWS = (7, 8, 9, 10)
 
+# decision path of the pair under test (slices 8 and 9 in xpair4), and the threshold between them
+TIMELINE = {"CMP": "v(cmp)", "flag 8": "v(xpair4.lower_flag)", "flag 9": "v(xpair4.upper_flag)", "DEC": "v(dec)"}
+THRESHOLD = ("v(holdp)", "v(holdn)", "v(tap9)", "v(tap7)")
+
 
 def pair_decisions(folder, vdd):
-    """Decision time of each conversion near the pair's threshold, in ns."""
-    names = ["v(clk)", "v(vinp)", "v(vinn)", *(f"v(xrom.row{row})" for row in ROWS)]
+    """Each conversion near the pair's threshold: input, right row, decision time in ns, and its timeline.
+
+    The timeline holds the held overdrive against the taps at CMP in mV and the times of CMP, both
+    flags and DEC after the sampling edge in ns (None where a flag never rises in the hold phase).
+    """
+    names = ["v(clk)", "v(vinp)", "v(vinn)", *(f"v(xrom.row{row})" for row in ROWS), *TIMELINE.values(), *THRESHOLD]
     time, table = measure.read_wrdata(pathlib.Path(folder) / "wave.txt", names)
     edges = measure.crossings(time, table["v(clk)"], vdd / 2, "fall")
     rises = measure.crossings(time, table["v(clk)"], vdd / 2, "rise")
     edges = edges[edges >= stimulus.judged_from()]
     if edges.size < EXPECTED["pair_decision"]():
         raise measure.MeasureError(f"pair_decision: {edges.size} sampling edges of {EXPECTED['pair_decision']()}")
+    holdp, holdn, upper_tap, lower_tap = (table[name] for name in THRESHOLD)
+    overdrive = (holdp - holdn) - (upper_tap - lower_tap)
     times = []
     for edge in edges[:EXPECTED["pair_decision"]()]:
         vin = float(measure.at(time, table["v(vinp)"] - table["v(vinn)"], [edge])[0])
@@ -37,10 +47,23 @@ def pair_decisions(folder, vdd):
             raise measure.MeasureError("pair_decision: the record ends in a hold phase")
         wrong = [table[f"v(xrom.row{row})"] for row in ROWS if row != right]
         delay = measure.decision_time(time, table[f"v(xrom.row{right})"], wrong, edge, hold_end[0], vdd / 2)
-        times.append((vin, right, delay * 1e9))
+        events = measure.first_rises(time, {name: table[column] for name, column in TIMELINE.items()}, edge, hold_end[0], vdd / 2)
+        if events["CMP"] is None:
+            raise measure.MeasureError(f"pair_decision: CMP does not rise after the sampling edge at {edge * 1e9:.2f} ns")
+        timeline = {"overdrive_mv": float(measure.at(time, overdrive, [edge + events["CMP"]])[0]) * 1e3,
+                    **{name: None if value is None else value * 1e9 for name, value in events.items()}}
+        times.append((vin, right, delay * 1e9, timeline))
     if len(times) != 4:
         raise measure.MeasureError(f"pair_decision: {len(times)} decisions near the threshold, not 4")
     return times
+
+
+def timeline_text(vin, row, delay, timeline):
+    """One decision as a line: input, held overdrive at CMP, then each event and the row in ns."""
+    events = ", ".join(f"{name} {'none' if value is None else f'{value:.2f} ns'}"
+                       for name, value in timeline.items() if name != "overdrive_mv")
+    return (f"vin {vin * 1e3:+7.2f} mV, held overdrive {timeline['overdrive_mv']:+.2f} mV at CMP: "
+            f"{events}, row {row} {delay:.3f} ns")
 
 
 def record(folder, vdd, bench, wanted=None):
@@ -93,9 +116,9 @@ def main():
         except measure.MeasureError as error:
             print(f"post: {error}", file=sys.stderr)
             return 1
-        for vin, row, delay in times:
-            print(f"post: vin {vin * 1e3:+7.2f} mV row {row} decided after {delay:.3f} ns", file=sys.stderr)
-        print(f"decision_ns = {max(delay for _, _, delay in times):g}")
+        for decision in times:
+            print(f"post: {timeline_text(*decision)}", file=sys.stderr)
+        print(f"decision_ns = {max(delay for _, _, delay, _ in times):g}")
         return 0
     try:
         found, trace = record(args.dir, args.vdd, args.bench)

@@ -172,7 +172,8 @@ def pair_deck(title, points, include=""):
     inputs = []
     for c in range(16):
         inputs += [f"won_left{c}" if 6 <= c <= 11 else "0", f"won_right{c}" if 6 <= c <= 11 else "0"]
-    saves = "v(clk) v(xrom.row7) v(xrom.row8) v(xrom.row9) v(xrom.row10) v(vinp) v(vinn)"
+    saves = ("v(clk) v(xrom.row7) v(xrom.row8) v(xrom.row9) v(xrom.row10) v(vinp) v(vinn)"
+             " v(cmp) v(dec) v(xpair4.lower_flag) v(xpair4.upper_flag) v(holdp) v(holdn) v(tap9) v(tap7)")
     stop = stimulus.edge(stimulus.WARMUP + points.size) + 0.5e-9
     return PAIR.format(title=title, include=include, sources=sources(), input=staircase_input(points), taps=taps,
                        preamps="\n".join(preamps), rom_inputs=" ".join(inputs)) + WAVES.format(saves=saves, stop=f"{stop * 1e9:.1f}n")

@@ -344,6 +344,33 @@ def test_decision_time_of_a_wrong_or_missing_row_is_the_hold_end(right, wrong):
     assert measure.decision_time(time, right, [wrong], 0.1e-9, 2.1e-9, 0.6) == pytest.approx(2.0e-9)
 
 
+def test_first_rises_give_each_event_after_the_edge():
+    time, cmp, flag = rows(0.9e-9, 1.3e-9)
+    found = measure.first_rises(time, {"CMP": cmp, "flag": flag, "quiet": np.zeros_like(time)}, 0.1e-9, 2.1e-9, 0.6)
+    assert found["CMP"] == pytest.approx(0.8e-9, abs=2e-12)
+    assert found["flag"] == pytest.approx(1.2e-9, abs=2e-12)
+    assert found["quiet"] is None
+
+
+def test_first_rises_keep_each_signal_apart_in_either_order():
+    time, early, late = rows(1.0e-9, 1.4e-9)
+    for first, second in ((early, late), (late, early)):
+        found = measure.first_rises(time, {"a": first, "b": second}, 0.0, 2.0e-9, 0.6)
+        assert found["a"] == pytest.approx(1.0e-9 if first is early else 1.4e-9, abs=2e-12)
+        assert found["b"] == pytest.approx(1.4e-9 if first is early else 1.0e-9, abs=2e-12)
+
+
+def test_first_rises_ignore_a_rise_after_the_hold_phase():
+    time, late, _ = rows(2.3e-9)
+    assert measure.first_rises(time, {"late": late}, 0.1e-9, 2.1e-9, 0.6)["late"] is None
+
+
+def test_first_rises_refuse_an_empty_hold_phase():
+    time, cmp, _ = rows(0.9e-9)
+    with pytest.raises(MeasureError):
+        measure.first_rises(time, {"CMP": cmp}, 3e-9, 4e-9, 0.6)
+
+
 def test_decision_time_refuses_rows_that_were_never_reset():
     time, right, wrong = rows(-1e-9)
     with pytest.raises(MeasureError):
