@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model logic flow overdrive power_share plots clean
+.PHONY: all deps tables sizing benches layout test signoff check demo review crossings model logic flow overdrive offsets power_share plots clean
 
 all: deps tables sizing benches
 
@@ -66,6 +66,10 @@ logic:
 # the output logic through the stock flow to routing, in build/flow
 flow:
 	$(PYTHON) flow/flow.py
+
+# transition offsets of the slice pair over 30 samples at slow_cold, and each block group's share, in build/offsets
+offsets: deps
+	$(PYTHON) scripts/offsets.py --samples 30 --share-samples 10 --jobs 4
 
 # decision time of the slice pair at five overdrives, slow_cold, into doc/decision_overdrive.csv
 overdrive:

@@ -244,3 +244,19 @@ The +-0.05 LSB points were dropped from the bench, because with them the whole C
 No single reference level serves both margins, because the window current at a transition (1.30 to 1.47 IB) lies too close to a far slice's (about 1.03 IB) for the flag spread. The fix is the one of DR16: a larger window current at a transition with the reference midway.
 
 **Linear errors barely move the SNDR.** The model's memory, droop and track-and-hold lag act on a sine as a linear filter, a small change of amplitude and phase, so they cost little SNDR at 100 MHz although each output code lies further from the input's ideal code at the edge. Candidates for the planted circuit fault were run through the model at typ on the nominal devices against 24.61 dB: hold capacitors at a third of their area 25.01 dB, dummy switches at full size 24.52 dB, Miller neutralisers on the wrong outputs 24.75 dB (memory fraction 0.027 to 0.042), the NMOS gate driver of the track-and-hold at a tenth 24.58 dB, one ladder segment 70% long 23.89 dB, preamp loads at twice their length 1.55 dB. The planted fault is one ladder segment ten times too long (a slipped decimal point), 14.88 dB, which the project's row sndr_nominal catches, because the locked SNDR row is missed on its own.
+
+## Decision path, second revision
+
+**Transition offset of the slice pair.** `make offsets` (scripts/offsets.py) runs the pair_decision deck with its input from a DC level and bisects transitions 8, 9 and 10 in turn, eight steps each over +-20 mV, reading the held value 1.0 ns and the rows 2.5 ns after each sampling edge (slow_cold). Each transition is given on the held input, the pin's level plus the pedestal of the last step. For a block group's share the deck runs on a copy of the netlist with `mm_ok=0` on every device outside the group; the kit then draws another sequence for the group, so a share is a sigma of its own samples, not a part of each sample. Baseline on the revised slice, before any change of this revision:
+
+| mismatch in | samples | sigma | budget |
+|---|---|---|---|
+| every block | 30 | 4.19 mV (4.39, 3.60 and 4.65 mV at transitions 8, 9 and 10) | 4.0 mV |
+| preamps | 10 | 3.71 mV | 3.2 mV |
+| windows | 10 | 1.73 mV | 1.0 mV |
+| comparators and reference | 10 | 1.87 mV | 1.0 mV with the latch |
+| decision latches | 10 | 0.06 mV | |
+| track-and-hold, ladder, bias and clocks | 10 | 0.16 mV | 1.0 mV |
+
+With 4.19 mV of static sigma a sample would pass the 0.35 LSB yield row at nearly every transition, yet the transitions bench fails 7 of 10 samples at slow_cold. Its misses therefore come from the dynamics that this bench leaves out: the previous conversion, 28 mV away on the other side of the transition, the flags' timing into the latch, and the row read at OCK rather than 2.5 ns after the edge. The latch alone adds almost nothing once it has had 1.2 ns to settle.
+
