@@ -45,6 +45,11 @@ vir ir 0 0.5
 cwire_il il 0 4f $ wire load, gated current into the latch
 cwire_ir ir 0 4f $ wire load, gated current into the latch
 
+* imbalance probe on the first stage's integrating nodes, none by default
+.param extra_a=1e-21 extra_b=1e-21
+cextra_a xcmp.da 0 {extra_a}
+cextra_b xcmp.db 0 {extra_b}
+
 .save v(vdd) v(flag) v(flag_b) v(iwg) v(xcmp.xa) v(xcmp.xb) v(xcmp.oa) v(xcmp.ob) v(xcmp.da) v(xcmp.db)
 .save @n.xcmp.xref.nsg13_lv_pmos[ids] @n.xwin.xd.nsg13_lv_pmos[ids] @n.xwin.xcl.nsg13_lv_nmos[ids] @n.xwin.xcu.nsg13_lv_nmos[ids] @n.xcmp.xcopy.nsg13_lv_pmos[ids]
 .save i(vdd) i(vil) i(vir)

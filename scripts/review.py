@@ -25,6 +25,7 @@ RUNS = [
     ("DR8", "review/backend_chain.sp", ["slow_cold", "fast_cold"], [(f"delta={delta}",) for delta in (5, 2, 0.5, 0, -0.5, -2, -5)]),
     ("DR9", "review/window_sweep.sp", ["slow_hot", "fast_cold"], [()]),
     ("DR10", "review/timing.sp", ["typ", "slow_cold"], [()]),
+    ("DR16", "review/flag_margin.sp", ["slow_cold", "typ", "slow_hot", "fast_cold"], [()]),
     ("bias", "review/bias_step.sp", ["typ", "slow_cold", "slow_hot", "fast_cold"], [()]),
 ]
 
