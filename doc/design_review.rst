@@ -177,6 +177,61 @@ Review of the revision
      - Ramp of 8 points a LSB over the transitions only, a short transitions bench for the yield rows, codes at one conversion a level, and the CPU time printed by CI.
      - Built: the ramp has 121 points, the yield rows read the transitions bench (60 conversions a sample), codes has 18 conversions, and ``.ci/run`` prints the wall and CPU time of ``make check`` and each bench's CPU time (ngspice's analysis time of every run, ``scripts/run_times.py``). The CI run on a fresh clone of commit d842a37, with ``trtol=20``, took 6,824 s of user CPU for ``make check`` (114 core-minutes, 1,057 s on 8 cores); the benches of the schematic converter took 6,654 s of it. Met on the schematic. Judged with extracted pairs, as the plan asks, it is not met: codes at slow_cold took 273 s on eight extracted pairs against 125 s on the schematic, which puts the converter benches near 240 core-minutes, 290 with 20% spare (pending row cpu_budget).
 
+Review of the revised slice
+---------------------------
+
+A probe of pair_decision at slow_cold with the internal nodes saved, and the transitions records of a CI run, gave the cases below. Each fix was first cut as a block of its own and measured on its block testbench. None of the three cuts moved a converter row, and two of them need more power than the 5.5 mW row leaves, so none is in the converter's netlists yet. Their figures are kept here and in doc/design_notes.md as attempts, and each cut with its testbenches is kept on a branch of its own (preamp_reset, flag_margins and latch_row), because the testbenches need the changed ports. "Baseline" is the converter as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 12 22 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test and result
+   * - DR14
+     - A preamp saturated by the previous sample is still 0.7 V from balance at the sampling edge and recovers with 0.51 ns, so after -300 mV preamp 9 reads -0.4 mV at CMP where +9 mV is due, and the wrong row wins pair_decision.
+     - blocks pair_decision, sine_error at fast_cold, sndr
+     - Equalise each preamp's outputs in a reset phase released at least 1.5 ns before the sampling edge.
+     - ``pair_decision`` now prints each decision's timeline. Baseline at slow_cold: the held overdrive at CMP is +1.91 mV and -1.66 mV, CMP 0.84 ns, DEC 1.27 ns, the right slice never flags and the wrong row wins (1.994 ns). A first cut (a 1u/0.13u PMOS across each preamp's outputs, EQ_B from a NAND of CLK and its own delay chain, released 1.54 to 1.81 ns before the next edge) met the preamp's own residual on ``review/preamp_reset.sp``: -0.43/+0.35 mV at slow_cold and -0.36/+0.29 mV at fast_cold with an ideal hold. With the real track-and-hold the residual stays -2.80/+2.72 mV at slow_cold, because the hold node only starts to move 0.25 ns after CLK rises and is still about 200 mV away at the release, and the held value misses its 0.4 mV by -0.84/+0.65 mV. pair_decision read 1.995 ns, power 5.493 mW at typ. Missed; the track-and-hold must settle sooner before the reset can act.
+   * - DR15
+     - The comparator's first stage has a gain of about 3 before the second stage fires, so 1 fF of imbalance between its integrating nodes moves the threshold by about 0.18 IB.
+     - blocks the converter with extracted pairs, transition_yield
+     - A gain of 10 or more before the decision.
+     - ``review/current_comparator_step.sp`` with 2 fF on one integrating node and then the other (parameters extra_a and extra_b), slow_cold. Baseline: the threshold moves from 1.311 IB to 1.103 and beyond 1.439 IB, against 0.05 IB. A first pair of 8u/0.25u (same area, higher gm/ID) moved it by -0.15/+0.11 IB and decided 0.1 IB in 0.47 ns instead of 0.56 ns. Twice the load resistors with a longer pair moved it by -0.05/+0.03 IB but the load node no longer settled by CMP. Missed; a gain of 10 needs another structure (a smaller swing on precharged nodes, or a resistive stage, which the power row does not allow).
+   * - DR16
+     - The flag threshold sits too close to the window current at a transition, and too close to a far slice's current for the flag spread.
+     - blocks transition_yield, sndr
+     - Edge current at 1.45 IB or more at every corner and crossing, threshold midway, spread 0.034 IB sigma or less.
+     - ``review/flag_margin.sp`` (real bias, ladder, preamps 7 to 10, window 8 and the comparator; threshold from 40 strobes on a ramp). Baseline edge, far and threshold in IB: slow_cold 1.485, 1.010, 1.407; typ 1.458, 1.038, 1.293; slow_hot 1.413, 1.086, 1.267; fast_cold 1.485, 1.008, 1.389; fast_hot_low 1.350, 1.133, 1.264. Over seeds 1 to 30 at slow_cold the threshold spreads by 0.070 IB sigma, the edge margin is 0.021 IB on average (lowest -0.177) and the far margin 0.390 IB (lowest 0.246). Missed at every corner: the edge current misses 1.45 IB at slow_hot and fast_hot_low, and the spread is twice its budget. A reference copy of 7.5u instead of 8u with the wider first pair of DR15 put the threshold at 1.366 IB at slow_cold and spread it by 0.082 IB, so it was not kept.
+   * - DR17
+     - The latch follows the order in which the flags rise, and seven of ten CI samples miss transition_yield.
+     - blocks transition_yield
+     - Budget the transition offset of the whole pair, and let the latch decide on currents switched by a phase rather than by the flags.
+     - ``make offsets``: 4.19 mV sigma over 30 samples at slow_cold, preamps 3.71, windows 1.73, comparators with the reference 1.87, latches 0.06 and the front end 0.16 mV (10 samples each), against 4.0 mV and shares of 3.2, 1.0, 1.0 and 1.0 mV. With that static sigma nearly every sample would pass the yield row, so the CI misses are dynamic (doc/design_notes.md). A first cut of phase-switched copies (a new block, latch_feed, with 1x window copies and a boost of half the reference diode, both switched by FEED_B from DEC until strobe 11) read offset -4.17 mV in seed 1 at slow_cold, because DEC then opened before CMP and the latch took unsettled window currents. Missed.
+   * - DR18
+     - The decision path takes 1.79 to 1.83 ns at slow_cold against 1.6 ns.
+     - blocks pair_decision
+     - CMP by 0.8 ns, flags 0.25 ns later, DEC by 1.1 ns, latch and row 0.35 ns.
+     - ``pair_decision`` prints CMP, both flags, DEC and the row for each decision (above). With phase-switched copies and the row as one AOI gate on the sense nodes and the neighbours' flags, the winner's row rose at 1.67 to 1.69 ns in ``review/backend_chain.sp`` at slow_cold with DEC at 0.66 ns, and pair_decision still read 1.994 ns, set by DR14. Missed.
+   * - DR19
+     - The flag-gated boost runs 10 to 40 uA, unrelated to IB, so at fast_cold a 5% difference leaves the losing node at 0.77 V when the ROM evaluates.
+     - blocks sndr through unresolved pairs
+     - A boost that is a fixed multiple of IB taken from the reference.
+     - ``review/backend_chain.sp``, I8 - I7 from +5% to -5%. Baseline at fast_cold: 8 in every case. With the boost at half the reference diode and phase-switched copies: slow_cold 8, 8, 8, 8, 7, 7, 7 (each on its own side), fast_cold 8, 8, 8, 8, 8, 7, 7 (-0.5% on the wrong side). The feed costs 5.859 mW at typ against the 5.5 mW row. Missed.
+   * - DR20
+     - The aperture lag takes 31 to 41 mV of the sine's 40 mV margin, and the held value and taps are 0.5 to 0.65 mV off at CMP after a full-scale step.
+     - degrades margin, blocks sine_error and pair_decision at the crossings
+     - Aperture lag at most 0.45 ns; held value and taps within 0.4 mV at CMP.
+     - ``review/preamp_reset.sp`` with the real track-and-hold and all sixteen preamps: held value -0.84/+0.65 mV and taps -0.13/-0.09 mV at slow_cold, -0.15/+0.12 and -0.07/-0.05 mV at fast_cold, -0.71/+0.44 and -0.01/-0.06 mV at slow_hot. The taps meet 0.4 mV, the held value does not at the slow corners. The aperture lag was not measured again; sine31 reads 0.505 to 0.585 ns in the last CI run. Missed.
+   * - DR21
+     - An error model without the memory of the previous sample gives a near-ideal SNDR at 100 MHz.
+     - blocks sndr honestly
+     - The model carries the residual after a step as a fraction of the step, from its own step bench.
+     - Built: the model's memory_fraction comes from the model bench's front-end step (benches/model/front_step.sp) at the corner and sample, and tests/test_model.py holds a model test with a known memory fraction. The 100 MHz transistor record at typ against the model's codes was not run.
+
 Crossings of the ranges
 -----------------------
 

@@ -260,3 +260,8 @@ No single reference level serves both margins, because the window current at a t
 
 With 4.19 mV of static sigma a sample would pass the 0.35 LSB yield row at nearly every transition, yet the transitions bench fails 7 of 10 samples at slow_cold. Its misses therefore come from the dynamics that this bench leaves out: the previous conversion, 28 mV away on the other side of the transition, the flags' timing into the latch, and the row read at OCK rather than 2.5 ns after the edge. The latch alone adds almost nothing once it has had 1.2 ns to settle.
 
+**First cuts of the decision path (not in the converter).** Each block of the plan's second revision was cut on its own and measured on its testbench at slow_cold first. The figures are in the design review under DR14 to DR20. Three results decide what comes next.
+- A preamp reset (a 1u PMOS across the outputs, released 1.54 ns or more before the next edge) brings the preamp's own memory to 0.43 mV with an ideal hold, but the real track-and-hold starts to move only 0.25 ns after CLK rises and is still about 200 mV from the new value at the release, so the preamp saturates again and 2.8 mV of memory is left at CMP. pair_decision stayed at 1.995 ns with the wrong row. A 1.5u switch read 0.25 mV but 5.509 mW at typ, and a release at 3.0 ns (against the 2.5 ns budget) left 1.23 mV. The track-and-hold must settle sooner first.
+- Copies switched into the latch by a phase from DEC to strobe 11, with a boost of half the reference diode and the row as one AOI gate on the sense nodes and the neighbours' flags, put the winner's row at 1.67 to 1.69 ns in the back-end chain at slow_cold and read each case on its own side there. At fast_cold -0.5% still read the wrong side, the converter drew 5.859 mW at typ against 5.5 mW (every latch fed every cycle), and DEC now came before CMP, so seed 1 read a latch offset of -4.17 mV. Half-size copies resolved too slowly, and sense inverters with a 0.6 V trip read neither side.
+- A first pair of 8u/0.25u in the comparator cut the threshold shift from 2 fF of imbalance to -0.15/+0.11 IB (0.05 is the budget) and decided 0.1 IB in 0.47 ns. Doubling the load resistors met the imbalance budget (-0.05/+0.03 IB) but the load node did not settle by CMP. The threshold's spread over 30 samples is 0.070 IB today and 0.082 IB with the wider pair, twice the budget, and part of it is IWG, which settles with 0.33 to 0.42 ns and leaves about 20 mV of the previous strobe's load voltage at CMP after a large step.
+
