@@ -90,7 +90,7 @@ Power at 1.2 V, 27 C and 250 MS/s with a full-scale sine is given in the table a
 
 ## Static and dynamic performance
 
-The transfer curve, DNL and SNDR below come from the error model (model/), which converts long records through a behavioural copy of the converter with parameters from block benches at the corner and mismatch sample. Its window and reference currents come from a DC sweep of the converter's own devices, and its track-and-hold, kickback, memory, comparator thresholds and noise from block benches. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model takes no latch offset. The plots show the worst of ten samples at slow_cold, from `make model` on commit a064e20 (the model bench through `signoff sim`, then `python3 -m model sweep`).
+The transfer curve, DNL and SNDR below come from the error model (model/), which converts long records through a behavioural copy of the converter with parameters from block benches at the corner and mismatch sample. Its window and reference currents come from a DC sweep of the converter's own devices, and its track-and-hold, kickback, memory, comparator thresholds and noise from block benches. The noise is an estimate from .noise, because ngspice has no periodic noise analysis. The model takes the unresolved band of a decision latch from a bench of two comparators and their latch at the converter's transition level (0 to 1.2 mV of copy load at slow_cold), and no latch offset. The plots show the worst of ten samples at slow_cold, from `make model` on commit 774ecce (the model bench through `signoff sim`, then `python3 -m model sweep`).
 
 ![transfer curve](transfer.png)
 
