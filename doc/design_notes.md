@@ -232,6 +232,7 @@ The model takes the window and reference currents of every slice from a DC sweep
 1. Transitions at the plain crossing of neighbouring copy currents, without the pedestal, sample 1: 1.39 LSB. Transitions 4, 9 and 13 lay more than 0.15 LSB from the model's, with all four points of each on one side, and the flag margins of the slices at those transitions were 0.13 to 0.30 IB, so no flag was missing.
 2. The model as kept (pedestal, track-and-hold, comparator thresholds, no latch offset), samples 1 to 3 with the +-0.05 and +-0.15 LSB points: 1.03 and 0.87 LSB in samples 2 and 3 (transitions 5, 8, 11 and 12, and 7 and 11). In sample 1 the converter deck stopped with a time step too small on CLK at 239 ns, so it gave no value. With the +-0.15 LSB points alone (below) the three samples read 1.02, 1.03 and 0.87 LSB.
 3. Latch offsets and unresolved band from the latch bench above, samples 2 and 3, compared with the records of attempt 2: further from the transistors, not kept.
+4. The unresolved band of the latch bench kept above, without latch offsets (CI run of commit ec3bf16): 1.39, 0.86 and 0.87 LSB. Samples 1 and 2 now agree at 14 of 15 transitions against 10 and 10 before, and sample 3 at 13 as before. Transition 4 of sample 1, which agreed before, misses: the model puts it at -174.28 mV and the transistors read code 3 at -168.29 mV.
 The +-0.05 LSB points were dropped from the bench, because with them the whole CI took 10,797 s of CPU (180 core-minutes, commit d14c97c on a fresh clone with nothing else running), at the budget, and they only refine a figure that the row judges at 0.15 LSB. The next CI run (commit 9616812, fresh clone, nothing else running) still took 11,748 s of user and 50 s of system CPU (197 core-minutes), every bench about 10% slower than in the run before, so the CPU time of one commit moves by about a tenth between runs. sine31 was then cut to 32 conversions (four periods of the sine, 0 wrong codes over 1 LSB at typ with an aperture lag of 0.53 ns), and the model bench to a front-end sweep at 8 mV steps, a step bench without the +-0.15 V pedestal levels and five bisection steps of the comparators (about 31 s a run at slow_hot against 43 s). The CI run of commit a064e20 that followed took 12,244 s of user and 55 s of system CPU (205 core-minutes), with the ramp at 880 s and a transitions sample at 461 s a run against 727 and 361 s in the run of d14c97c, so the machine ran about a fifth slower again and the cuts did not show. The budget stays open (cpu_budget in signoff/pending); the remaining levers are the benches of the locked rows themselves. The misses are of the size of DR17's latch head start, which depends on when each flag of the converter's own devices rises, and which no block bench with draws of its own can give. Closing the row needs the latch to decide on currents that do not depend on flag timing (DR17, DR19).
 
 **cpu_budget (180 core-minutes), the maximum time step.** The converter decks step at most 50 ps, and about three quarters of a ramp's 13,321 time points sit at that limit, so a longer limit was the one option left that could cut the two benches that take two thirds of the CPU. Each attempt ran the transitions bench on samples 1 to 4 at slow_cold through `signoff sim`, against the records of the CI run of a064e20:
