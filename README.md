@@ -31,7 +31,7 @@ Every figure below is from the CI run of commit a064e20 (`signoff run` of both c
 | pair_decision_extracted (signoff/slice_pair.toml, the extracted six-row pair among schematic blocks) | 1.6 ns | | 2.00 | 2.00 | | open |
 | sndr: -0.5 dBFS, 100 MHz, ten samples (model) | 23.5 dB | | 17.6 to 24.4 | 5.4 to 23.9 | | open |
 | sndr_nominal (project row): the same on the nominal devices (model) | 23.5 dB | 24.6 | | | | met |
-| model_agreement: model against transistor transitions, three samples | 0.15 LSB | 0.86 to 1.39 | | | | open |
+| model_agreement: model against transistor transitions, three samples (CI run of commit ec3bf16) | 0.15 LSB | 0.86 to 1.39 | | | | open |
 | logic_bench, logic_reset: RTL bench failures and unknown outputs after reset (Icarus) | 0 | 0, 0 | | | | met |
 | logic_spice_agreement (project row): RTL against the transistor register on the same vectors | 0 | 0 | | | | met |
 | logic_setup_slack, logic_hold_slack: routed logic, slow and fast Liberty, 5% derate | 0 ns | -0.40, 0.13 | | | | setup open |

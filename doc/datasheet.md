@@ -49,7 +49,7 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | bias start-up after a supply ramp of 10 ns or 100 us (startup) | 410 | 610 | 828 | ns | 1000 | schematic |
 | SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 5.4 | | 24.4 | dB | 23.5 | model |
 | the same on the nominal devices, typ (model, project row) | | 24.6 | | dB | 23.5 | model |
-| model transitions against the transistors' at typ, three samples (model_agreement) | 0.86 | | 1.39 | LSB | 0.15 | model and schematic |
+| model transitions against the transistors' at typ, three samples (model_agreement, CI run of commit ec3bf16) | 0.86 | | 1.39 | LSB | 0.15 | model and schematic |
 | input-referred noise, typ (model) | | 0.005 | | LSB rms | | estimate from .noise |
 | output logic: failed checks and unknown outputs after reset (logic_bench) | 0 | 0 | 0 | | 0 | RTL in Icarus |
 | output logic: setup slack at the slow Liberty corner, 5% derate (flow) | | -0.40 | | ns | 0 | routed logic |
@@ -135,5 +135,5 @@ Each open row is listed in signoff/pending with its reason and figure, and doc/d
 | transition_yield | 95% | 30% (3 of 10 samples) | the latch follows flag timing, and the flags sit close to the window current at a transition |
 | pair_decision, pair_decision_extracted | 1.6 ns | 1.99 ns | the preamp remembers the previous full-scale sample, so the wrong row wins |
 | sndr | 23.5 dB | 5.4 dB worst (17.6 dB at slow_cold) | missing and far flags from thin flag margins |
-| model_agreement | 0.15 LSB | 0.86 LSB | the latch's head start, which the model's block benches do not carry |
+| model_agreement | 0.15 LSB | 0.86 LSB (CI run of commit ec3bf16) | the latch's head start, which the model's block benches do not carry |
 | logic_setup_slack | 0 ns | -0.40 ns | the planned 0.5 ns from the ROM rows to OCK is shorter than the decode, the hold mux and the flop's setup |
