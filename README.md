@@ -1,6 +1,6 @@
 # harflash
 
-harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim. It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
+harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim, except with fast transistors at 1.08 V and 85 C, where it fails (see the open rows of doc/datasheet.md and corner_crossings in signoff/pending). It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
 This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The error model gives SNDR over long records from block benches at each corner and sample, and the output logic exists as RTL with its testbench and a routed block from the kit's stock flow. doc/datasheet.md is the datasheet for a designer who places the macro. The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads one wrong code at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
 
@@ -36,7 +36,7 @@ Every figure below is from the CI run of commit a064e20 (`signoff run` of both c
 | logic_spice_agreement (project row): RTL against the transistor register on the same vectors | 0 | 0 | | | | met |
 | logic_setup_slack, logic_hold_slack: routed logic, slow and fast Liberty, 5% derate | 0 ns | -0.40, 0.13 | | | | setup open |
 | logic_route_violations | 0 | 0 | | | | met |
-| power at 250 MS/s (power) | 5.5 mW | 5.46 | | | | met |
+| power at 250 MS/s, 50 fF on DCLK and 20 fF on each D (power) | 5.5 mW | 5.46 | | | | met |
 | bias_startup: ramp end to bias within 5% (startup) | 1000 ns | 610 | 786 | 828 | 410 | met |
 | function_swing_typ (project row): wrong codes after full-scale steps (codes_swing) | 0 | 0 | | | | met |
 
@@ -118,7 +118,7 @@ The output logic (Gray decoder, hold mux and the four flops of output_register) 
 | CLK | input | 250 MHz, 50% duty cycle, the input is sampled on the falling edge |
 | RST_B | input | asynchronous reset of the output register, active low |
 | D[3:0] | output | binary code, changes just after DCLK rises, two conversions after its sampling edge |
-| DCLK | output | data clock, capture D on its falling edge |
+| DCLK | output | data clock, capture D on its falling edge. The power figure holds with 50 fF on DCLK |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Layout of the repository

@@ -1,6 +1,6 @@
 # harflash datasheet
 
-harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver. You can use it as the fast coarse converter of an RSSI path, an AGC loop or an FSK demodulator. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim and no calibration.
+harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver. You can use it as the fast coarse converter of an RSSI path, an AGC loop or an FSK demodulator. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim and no calibration, except with fast transistors at 1.08 V and 85 C, where it fails (see Open rows).
 
 The converter selects the nearest level in the current domain. A boosted transmission-gate track-and-hold samples the differential input on the falling edge of CLK. Fifteen preamplifiers compare the held value with the thresholds of an rppd ladder, and each of sixteen slices turns the outputs of its two bounding preamplifiers into a window current that is high only while the input lies in its code's window. A clocked current comparator in each slice flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The winning row drives a Gray-coded NOR ROM directly, and the Gray word is decoded and registered in sg13g2_stdcell flops.
 
@@ -24,7 +24,7 @@ The status of the macro is not yet signed off. Every analog block is transistors
 | CLK | input | 250 MHz, 50% duty cycle. The input is sampled on the falling edge |
 | RST_B | input | asynchronous reset of the output register, active low |
 | D[3:0] | output | binary code straight from flops, changes just after DCLK rises |
-| DCLK | output | data clock. Capture D on its falling edge |
+| DCLK | output | data clock. Capture D on its falling edge. The power figure holds with 50 fF on DCLK |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 Full scale is 0.64 V peak-to-peak differential, so one LSB is 40 mV. The ideal transitions lie at (k - 8) x 40 mV for k = 1 to 15. An input beyond either end reads code 0 or 15.
@@ -45,7 +45,7 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | the same within 0.25 LSB (stretch) | | 10% | | | 95% | schematic |
 | sampling edge to a valid row, 5 mV apart, slow_cold and slow_hot (pair_decision) | 1.994 | | 1.996 | ns | 1.6 | schematic |
 | the same on the extracted pair, signoff sim of signoff/slice_pair.toml before this revision | 1.99 | | 2.00 | ns | 1.6 | extracted pair among schematic blocks; not measured in the CI run, which reads 1.996 to 1.998 ns on the schematic pair |
-| power at 1.2 V, 27 C, full-scale sine, ladder and clock buffers included (power) | | 5.458 | | mW | 5.5 | schematic |
+| power at 1.2 V, 27 C, full-scale sine, ladder and clock buffers included, 50 fF on DCLK and 20 fF on each D (power) | | 5.458 | | mW | 5.5 | schematic |
 | bias start-up after a supply ramp of 10 ns or 100 us (startup) | 410 | 610 | 828 | ns | 1000 | schematic |
 | SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 5.4 | | 24.4 | dB | 23.5 | model |
 | the same on the nominal devices, typ (model, project row) | | 24.6 | | dB | 23.5 | model |
@@ -73,7 +73,7 @@ The input is sampled on the falling edge of CLK. The output register takes the c
 
 ## Power
 
-Power at 1.2 V, 27 C and 250 MS/s with a full-scale sine is given in the table above. The share of each block group comes from review/power_share.sp at typ on the schematic (`make power_share`, doc/power_share.csv).
+Power at 1.2 V, 27 C and 250 MS/s with a full-scale sine is given in the table above. It holds with 50 fF on DCLK and 20 fF on each D, and it includes the sg13g2_buf_8 that drives CLK in the power bench. The macro's own driver charges DCLK from VDD, so every load C on DCLK beyond those 50 fF adds C x VDD^2 x 250 MHz to the figure, and a 1 pF load on DCLK takes the macro over the 5.5 mW limit. The share of each block group comes from review/power_share.sp at typ on the schematic (`make power_share`, doc/power_share.csv).
 
 ![power by block](power_share.png)
 
@@ -137,3 +137,4 @@ Each open row is listed in signoff/pending with its reason and figure, and doc/d
 | sndr | 23.5 dB | 5.4 dB worst (17.6 dB at slow_cold) | missing and far flags from thin flag margins |
 | model_agreement | 0.15 LSB | 0.86 LSB (CI run of commit ec3bf16) | the latch's head start, which the model's block benches do not carry |
 | logic_setup_slack | 0 ns | -0.40 ns | the planned 0.5 ns from the ROM rows to OCK is shorter than the decode, the hold mux and the flop's setup |
+| operation at ff, 1.08 V, 85 C | every code correct | fails: wrong codes | the preamp inputs enter triode at the low supply |
