@@ -33,6 +33,11 @@ CRITICAL_SPACE = 0.6
 GAP, AXIS_GAP, FEED_WIDTH = 0.4, 0.5, 1.2
 ACTIVE_Y = 0.6
 SPINE_WIDTH = 1.0
+# Latch-up (the kit's layout rules, section 7.2): every part of N+ Activ in PWell lies within 20 um of a
+# substrate tie and every part of P+ Activ in NWell within 20 um of a well tie. Only a row whose Activ would
+# lie beyond that gets a second rail: the rail lengthens each of the row's straps by 1.6 um, which on the
+# comparator row (19.7 um) would add 0.8 fF to each second-stage output.
+TIE_REACH = 20.0
 # Metal indices: straps down into a channel on Metal3, straps up on Metal5, tracks on Metal4
 STRAP_DOWN, STRAP_UP, TRACK = 2, 4, 3
 RAIL = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
@@ -553,18 +558,32 @@ def main():
         packed.append({"spans": spans, "tracks": tracks, "count": count})
 
     # stack rows and channels from the top down, each row's tap rail on its far side
-    # The rails sit away from the gate side, so most straps cross no rail.
+    # The rails sit away from the gate side, so most straps cross no rail. A row whose far rail would leave
+    # part of its Activ out of the tie reach gets a second rail on its channel side, which the straps cross
+    # on Metal3 and Metal5.
     y = 0.0
     for index, row in enumerate(rows):
         space = 1.4 if row["kind"] == "pmos" else 0.6
+        row["ties"] = []
+        # the Activ farthest from the far rail starts ACTIVE_Y from the channel side of the tallest device
+        second = space + row["height"] - ACTIVE_Y > TIE_REACH
         if row["gate"] == "down":
             row["rail_y"] = y - 1.0
             row["edge"] = row["rail_y"] - space - row["height"]
             y = row["edge"]
+            if second:
+                row["ties"].append(row["edge"] - space - 1.0)
+                y = row["ties"][-1]
         else:
+            if second:
+                row["ties"].append(y - 1.0)
+                y = row["ties"][-1] - space
             row["edge"] = y
             row["rail_y"] = y - row["height"] - space - 1.0
             y = row["rail_y"]
+        if row["ties"]:
+            print(f"  row {index}: Activ up to {space + row['height'] - ACTIVE_Y:.1f} um from its rail, "
+                  f"a second tie rail on its channel side")
         if index < len(channels):
             info = packed[index]
             # critical tracks keep an extra space to their neighbours, because coupling between tracks dominates
@@ -591,9 +610,11 @@ def main():
             cell.add(gdstk.Reference(device, (snap(origin[0]), snap(origin[1])), rotation=rotation,
                                      x_reflection=(down == place["mirror"])))
         pmos = row["kind"] == "pmos"
-        tap_rail(cell, -reach, reach, row["rail_y"], "ntap" if pmos else "ptap")
+        for rail_y in [row["rail_y"], *row["ties"]]:
+            tap_rail(cell, -reach, reach, rail_y, "ntap" if pmos else "ptap")
         if pmos:
             low, high = (row["edge"] - 0.5, row["rail_y"] + 1.24) if down else (row["rail_y"] - 0.24, row["edge"] + 0.5)
+            low, high = min([low, *(tie - 0.24 for tie in row["ties"])]), max([high, *(tie + 1.24 for tie in row["ties"])])
             rect(cell, -reach - 0.24, low, reach + 0.24, high, NWELL)
 
     def pad_y(terminal):
@@ -638,8 +659,8 @@ def main():
 
     # join the rails with a spine for each supply at both edges
     for net, (offset, metal) in SPINE.items():
-        rails = [row["rail_y"] + 0.5 for row in rows if row["rail"] == net]
-        everything = [row["rail_y"] + 0.5 for row in rows]
+        rails = [rail_y + 0.5 for row in rows if row["rail"] == net for rail_y in [row["rail_y"], *row["ties"]]]
+        everything = [rail_y + 0.5 for row in rows for rail_y in [row["rail_y"], *row["ties"]]]
         for side in (-1, 1):
             x = side * (edge + offset)
             rect(cell, x - SPINE_WIDTH / 2, min(everything) - 0.5, x + SPINE_WIDTH / 2, max(everything) + 0.5,
@@ -664,6 +685,11 @@ def main():
     out.write_gds(str(GDS))
     (left, bottom), (right, top_y) = cell.bounding_box()
     print(f"wrote {GDS.relative_to(ROOT)}: {right - left:.1f} x {top_y - bottom:.1f} um")
+    # the kit's deck judges only whole shapes for LU.b, so the reach of every part is measured here
+    import tie_reach
+    misses = tie_reach.report(GDS)
+    if misses:
+        sys.exit(f"{misses} parts of Activ lie beyond {tie_reach.REACH:g} um of a tie")
     environment = dict(os.environ, KLAYOUT_PATH=str(KLAYOUT_TECH), SLICE_PAIR_STEP="picture",
                        SLICE_PAIR_FOLDER=str(GDS.parent))
     subprocess.run(["klayout", "-zz", "-r", str(Path(__file__).resolve())], env=environment, check=True)

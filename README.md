@@ -2,7 +2,7 @@
 
 harflash is a 4-bit, 250 MS/s flash ADC hard macro on IHP SG13G2 for the baseband of a low-IF receiver, where it serves as the fast coarse converter for RSSI, the AGC loop or FSK demodulation. It runs from one supply of 1.08 to 1.32 V over -40 to 85 C, with no trim, except with fast transistors at 1.08 V and 85 C, where it fails (see the open rows of doc/datasheet.md and corner_crossings in signoff/pending). It selects the nearest level in the current domain: each of sixteen slices turns the held input and its two ladder thresholds into a window current that is high only while the input lies in the slice's code window, a clocked current comparator flags the slice whose current exceeds a mirrored reference, and a decision latch between neighbours keeps the larger current. The one-hot row drives a Gray-coded NOR ROM directly, with no thermometer code or encoder.
 
-This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The error model gives SNDR over long records from block benches at each corner and sample, and the output logic exists as RTL with its testbench and a routed block from the kit's stock flow. doc/datasheet.md is the datasheet for a designer who places the macro. The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads one wrong code at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
+This is the revised slice. Every analog block is transistors, and on the schematic the converter converts every code centre, the slow ramp and the 31 MHz sine within its limits at all four corners. The rows that depend on mismatch and on the extracted pair are still open (see the results below and signoff/pending). The error model gives SNDR over long records from block benches at each corner and sample, and the output logic exists as RTL with its testbench and a routed block from the kit's stock flow. doc/datasheet.md is the datasheet for a designer who places the macro. The slice pair is drawn (layout/slice_pair.py) in six rows and passes DRC and LVS. With eight extracted pairs the converter still reads four wrong codes in 18 at slow_cold and takes 2.2 times the CPU time, so the converter benches still simulate the schematic pair.
 
 ```
 VINP,VINN -> track_hold -> HOLDP,HOLDN --+--> preamp 0..15 --> window 0..15 --> current_comparator 0..15
@@ -16,7 +16,7 @@ CLK -> clock_gen -> TRK, TRK_B, CMP, CMP_B, DEC, DEC_B, PRE_B, OCK, DCLK      bi
 
 ## Results
 
-Every figure below is from the CI run of commit a064e20 (`signoff run` of both configurations on a fresh clone) at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figure is from `signoff sim` of signoff/slice_pair.toml before this revision, because the CI run measures that row on the schematic pair while the other blocks have no layout.
+Every figure below is from the CI run of commit a064e20 (`signoff run` of both configurations on a fresh clone) at the corners of the locked table: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and fast_cold (ff, 1.32 V, -40 C), with the configuration's options (`klu method=trap xmu=0.49 reltol=1e-3 rshunt=1e11 trtol=20`). The converter rows come from the schematic with estimated wire loads, the SNDR rows from the error model with block parameters of the schematic, and the logic rows from the RTL and its routed block. The extracted pair's figures are from `signoff sim` of signoff/slice_pair.toml's pair_decision bench at slow_cold and slow_hot on the drawing of this revision (1.996 and 1.998 ns), because the CI run measures that row on the schematic pair while the other blocks have no layout.
 
 | row | limit | typ | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -44,7 +44,7 @@ The power divides as follows at typ (review/power_share.sp on the committed bloc
 
 More overdrive does not make the pair decide sooner at slow_cold. With 1, 2.5, 5 and 10 mV either side of threshold 9, no valid row rises by the end of the hold phase (1.99 ns), and with 20 mV the rows rise after 1.84 ns (`make overdrive`, doc/decision_overdrive.csv, variants of the pair_decision bench through `signoff sim`).
 
-The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (134 devices, 25 ports). It covers 17,787 um2 (167 x 107 um) in six rows, and its extraction holds 642 fF of wiring: 21 to 27 fF on each preamp output, 14 fF on each IWG and 8 to 9 fF on each latch input. With the eight pairs of the converter extracted, the codes bench at slow_cold reads one wrong code (the +400 mV overrange reads 13) and takes 273 s of CPU against 125 s on the schematic, because the flat extraction has 342 devices a pair against 134.
+The drawn slice pair (signoff/slice_pair.toml) has no DRC error in the kit's KLayout deck and matches its schematic in LVS (134 devices, 25 ports). Every part of its N+ Activ lies within 19.72 um of a substrate tie and every part of its P+ Activ within 5.99 um of a well tie, against the 20 um of the kit's latch-up rules LU.b and LU.a; the kit's deck flags only LU.b shapes that lie wholly out of reach, so layout/tie_reach.py measures every part, and `make layout` fails on a miss. The pair covers 18,055 um2 (167 x 108 um) in six rows, and its extraction holds 652 fF of wiring: 21 to 27 fF on each preamp output, 14 fF on each IWG and 8 to 9 fF on each latch input (`signoff run signoff/slice_pair.toml --only drc,lvs,pex` on this revision). With the eight pairs of the converter extracted, the codes bench at slow_cold reads four wrong codes in 18 (-100 mV reads 4, +220 and +260 mV read 12, the +400 mV overrange reads 13) and takes 269 s of analysis time against 125 s on the schematic, because the flat extraction has 342 devices a pair against 134 (`signoff sim` of codes at slow_cold with a scratch configuration that gives slice_pair its layout, on this revision's drawing).
 
 The codes bench takes one conversion a level, and the ramp 121 points at 8 a LSB from half an LSB below transition 1 to half an LSB above transition 15, with points exactly at +-0.25 and +-0.35 LSB of each ideal transition. DNL and transition errors are read over the worst edges of each bracket, so an ideal converter reads 0.125 LSB on both. The transitions bench converts each ideal transition at +0.35, -0.35, +0.25 and -0.25 LSB, each point after one on the other side, and a mismatch sample passes when every conversion is valid and on its own side. sine31 also prints aperture_lag_ns, the shift of the input before the sampling edge that best matches the codes. The open rows and their reasons are listed in signoff/pending, which CI prints.
 
@@ -135,7 +135,7 @@ The output logic (Gray decoder, hold mux and the four flops of output_register) 
 | rtl/ | the output logic as synthesisable SystemVerilog |
 | tb/ | the Icarus testbenches of the output logic |
 | flow/ | the output logic's flow configuration, constraints and timing script |
-| layout/ | the gdstk script that draws the slice pair from its netlist |
+| layout/ | the gdstk scripts that draw the slice pair from its netlist and measure the tie reach of the drawing |
 | doc/ | design notes, the design review record, the layout picture and the datasheet's plots with the tables they are drawn from |
 
 Python 3.11 with NumPy, pytest and gdstk is used, and KLayout generates the kit's device cells. The gm/ID tables come from DC sweeps of sg13_lv_nmos and sg13_lv_pmos at seven lengths and the four corners of the lock, and of rppd, written to build/tables by `make tables`.

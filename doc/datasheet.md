@@ -44,7 +44,7 @@ Corners: typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, worst-case passive
 | samples with every transition within 0.35 LSB, slow_cold (transitions, 10 samples) | | 30% | | | 95% | schematic |
 | the same within 0.25 LSB (stretch) | | 10% | | | 95% | schematic |
 | sampling edge to a valid row, 5 mV apart, slow_cold and slow_hot (pair_decision) | 1.994 | | 1.996 | ns | 1.6 | schematic |
-| the same on the extracted pair, signoff sim of signoff/slice_pair.toml before this revision | 1.99 | | 2.00 | ns | 1.6 | extracted pair among schematic blocks; not measured in the CI run, which reads 1.996 to 1.998 ns on the schematic pair |
+| the same on the extracted pair, signoff sim of signoff/slice_pair.toml at slow_cold and slow_hot, drawing of this revision | 1.996 | | 1.998 | ns | 1.6 | extracted pair among schematic blocks; not measured in the CI run, which reads 1.996 to 1.998 ns on the schematic pair |
 | power at 1.2 V, 27 C, full-scale sine, ladder and clock buffers included, 50 fF on DCLK and 20 fF on each D (power) | | 5.458 | | mW | 5.5 | schematic |
 | bias start-up after a supply ramp of 10 ns or 100 us (startup) | 410 | 610 | 828 | ns | 1000 | schematic |
 | SNDR, -0.5 dBFS, 100 MHz, slow_cold and slow_hot, ten samples each (model) | 5.4 | | 24.4 | dB | 23.5 | model |
@@ -123,7 +123,7 @@ The decision time is measured from the sampling edge to a valid one-hot row of t
 
 ![slice pair layout](slice_pair_layout.png)
 
-The slice pair (two slices, their comparators and the latch between them) is drawn by layout/slice_pair.py in six rows, 17,787 um2 (167 x 107 um). It has no error in the kit's KLayout DRC deck and matches its schematic in LVS (134 devices, 25 ports). The converter benches still simulate the schematic pair, because the converter with eight extracted pairs reads one wrong code at slow_cold.
+The slice pair (two slices, their comparators and the latch between them) is drawn by layout/slice_pair.py in six rows, 18,055 um2 (167 x 108 um). It has no error in the kit's KLayout DRC deck and matches its schematic in LVS (134 devices, 25 ports). Every part of its N+ Activ lies within 19.72 um of a substrate tie and every part of its P+ Activ within 5.99 um of a well tie, against the 20 um of the kit's latch-up rules LU.b and LU.a (layout/tie_reach.py on the drawing of this revision). The converter benches still simulate the schematic pair, because the converter with eight extracted pairs reads four wrong codes in 18 at slow_cold (`signoff sim` of codes with a scratch configuration that gives slice_pair its layout).
 
 ## Open rows
 

@@ -137,22 +137,22 @@ layout/slice_pair.py reads netlist/slice_pair.sp and its blocks and draws every 
 | 4 | comparator and latch PMOS | channel 4, the copies and the first stage's inner nodes up to channel 3 |
 | 5 | comparator and latch NMOS, comparator loads | channel 4 |
 
-Each row holds one kind of device and has its tap rail on the side away from the pads. A net that must cross a row without a pad there takes a feed slot. The lower slice is placed from the pair's axis outward and the upper slice mirrors it, so neighbouring pairs tile, and the decision latch sits on the axis. The preamp inputs form a common-centroid group with end dummies, the window pairs and the latch's cross pair are interdigitated, and the comparator copy sits beside its diode with Iref beside the copy. The comparator's two halves are drawn alike, and each differential pair of its nets shares one track where the spans allow. Supplies reach the rails in Metal1 from the source bars and join at two spines on each edge (VSS on Metal5, VDD on Metal3). The estimated wire loads are left out of the drawing, and the script writes the schematic that LVS compares (build/lvs/slice_pair.sp) without them. A device that no row lists is placed at the end of the last row of its kind, so a device added to a netlist is drawn before it is given a place.
+Each row holds one kind of device and has its tap rail on the side away from the pads. Row 0, whose Activ would reach 20.5 um from that rail, has a second rail on its pad side, which its straps cross on Metal3, so that every part of an N+ or P+ Activ lies within the kit's 20 um of a tie (latch-up rules LU.b and LU.a). A net that must cross a row without a pad there takes a feed slot. The lower slice is placed from the pair's axis outward and the upper slice mirrors it, so neighbouring pairs tile, and the decision latch sits on the axis. The preamp inputs form a common-centroid group with end dummies, the window pairs and the latch's cross pair are interdigitated, and the comparator copy sits beside its diode with Iref beside the copy. The comparator's two halves are drawn alike, and each differential pair of its nets shares one track where the spans allow. Supplies reach the rails in Metal1 from the source bars and join at two spines on each edge (VSS on Metal5, VDD on Metal3). The estimated wire loads are left out of the drawing, and the script writes the schematic that LVS compares (build/lvs/slice_pair.sp) without them. A device that no row lists is placed at the end of the last row of its kind, so a device added to a netlist is drawn before it is given a place.
 
-The extraction of the drawing (`signoff extract signoff/slice_pair.toml`) gives the wiring below. The pair measures 167 by 107 um (17,787 um2).
+The extraction of the drawing (`signoff run signoff/slice_pair.toml --only drc,lvs,pex`, read from its netlist) gives the wiring below. The pair measures 167 by 108 um (18,055 um2).
 
 | Net | Wiring (fF) | Estimate or goal (fF) |
 |---|---|---|
-| upper preamp outputs (upper_outp, upper_outn) | 26.5, 23.6 | 20 |
-| lower preamp outputs (POP, PON) | 21.8, 20.8 | 20 |
+| upper preamp outputs (upper_outp, upper_outn) | 26.9, 24.0 | 20 |
+| lower preamp outputs (POP, PON) | 22.2, 21.1 | 20 |
 | IWG of each slice | 14.2, 14.3 | 12 |
 | latch inputs (lower_right, upper_left) | 7.9, 8.7 | 8 |
 | second-stage outputs of the comparator (oa, ob) | 9.2 to 10.1 | none |
 | first-stage nodes of the comparator (da, db) | 3.6 to 4.3 | none |
 | hold rails (HOLDP, HOLDN) | 31.1, 29.1 | none |
-| all wiring | 642 | 600 |
+| all wiring | 652 | 600 |
 
-With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code in 18 conversions: the overrange input of +400 mV reads 13 instead of 15. Earlier cuts of this drawing read codes 5, 7, 13 and 15 one low, the symptom of a low bit that reaches the output register after OCK. Lighter and balanced comparator nodes and a lighter flag path in the upper slices took the count of wrong codes from 15 through 7, 5 and 4 to 1. The converter keeps the schematic pair until the codes bench reads no wrong code.
+With the eight pairs extracted, the codes bench at slow_cold read 1 wrong code in 18 conversions without `trtol=20` (the overrange input of +400 mV read 13 instead of 15), and with the configuration's options it reads 4 (signoff sim of codes with a scratch configuration that gives slice_pair its layout, on the drawing with row 0's second tie rail: -100 mV reads 4, +220 and +260 mV read 12, +400 mV reads 13). Earlier cuts of this drawing read codes 5, 7, 13 and 15 one low, the symptom of a low bit that reaches the output register after OCK. Lighter and balanced comparator nodes and a lighter flag path in the upper slices took the count of wrong codes from 15 through 7, 5 and 4 to 1. The converter keeps the schematic pair until the codes bench reads no wrong code.
 
 **Minimum Metal1 area.** The shrunk latch devices (0.25 and 0.3 um wide) left drain landings of 0.084 um2, under the 0.09 um2 rule. Each drain landing is now 0.32 by 0.29 um.
 
@@ -169,6 +169,8 @@ With the eight pairs extracted, the codes bench at slow_cold reads 1 wrong code 
 **Metal2 landings on end.** Via landings stood on end so that a strap of the same metal can pass at the next pad. On Metal2 they came within 0.21 um of the drain bar of small devices (M2.b), so Metal2 landings at pads lie flat and only those at rails stand on end.
 
 **Comparator offset from the wiring.** The comparator nodes carry no estimated wire load in the schematic. With 13 to 16 fF on the second-stage outputs and 6 to 8 fF on the integrating nodes of the first stage the converter read 0 or 8 for every input at slow_cold, and when those integrating nodes differed by 1.8 fF it read 10 for every input, the OR of the rows. With the comparator nodes' wiring taken out of the extracted netlist the codes bench read no wrong code, while taking out the wiring of CMP, CMP_B, DEC, DEC_B and the hold rails left 13 wrong codes. The comparator's halves are now drawn alike, its first stage sits beside its loads, and the nets of the two slices that race each other (second-stage outputs, FLAG, FLAG_B, the sense nodes and the row outputs) share one track each, so the upper slice is no heavier than the lower one.
+
+**Tie reach of row 0.** With one tap rail on the far side of each row, the N+ Activ of row 0's preamp and window tails, at the foot of a row that the preamp loads' rppd make 20.5 um high, lay up to 20.52 um from the substrate tie, in 14 shapes, beyond the 20 um of LU.b. The kit's KLayout deck grows the ties by 20 um and flags only the shapes that touch none of them, so the drawing passed its DRC, while the rule holds for every part of the Activ. Row 0 now has a second rail on its pad side, and layout/tie_reach.py measures every part after each drawing, so that `make layout` fails on a miss: LU.b at most 19.72 um (in row 5) and LU.a at most 5.99 um. A second rail on row 5 as well, for margin, put 0.8 fF more on each comparator second-stage output and 9 fF more wiring in all, and the codes bench with eight extracted pairs read 8 wrong codes in 18 at slow_cold instead of 4 (codes 5, 6 and 7 read 4, 12 read 10, 13 to 15 read 12), so only a row whose Activ would lie beyond the reach gets one. With row 0's rail the pair's wiring is 652 fF against 642 fF, each preamp output carries 0.35 fF more, and pair_decision on the extracted pair reads 1.996 ns at slow_cold and 1.998 ns at slow_hot (signoff sim of signoff/slice_pair.toml).
 
 ## Attempts at missed limits, continued
 
