@@ -33,11 +33,6 @@ CRITICAL_SPACE = 0.6
 GAP, AXIS_GAP, FEED_WIDTH = 0.4, 0.5, 1.2
 ACTIVE_Y = 0.6
 SPINE_WIDTH = 1.0
-# Latch-up (the kit's layout rules, section 7.2): every part of N+ Activ in PWell lies within 20 um of a
-# substrate tie and every part of P+ Activ in NWell within 20 um of a well tie. Only a row whose Activ would
-# lie beyond that gets a second rail: the rail lengthens each of the row's straps by 1.6 um, which on the
-# comparator row (19.7 um) would add 0.8 fF to each second-stage output.
-TIE_REACH = 20.0
 # Metal indices: straps down into a channel on Metal3, straps up on Metal5, tracks on Metal4
 STRAP_DOWN, STRAP_UP, TRACK = 2, 4, 3
 RAIL = {"nmos": "VSS", "pmos": "VDD", "rppd": "VSS"}
@@ -425,6 +420,8 @@ def far_nets(items, devices):
 
 
 def main():
+    # beside this script; it needs gdstk, which KLayout's own Python for klayout_step lacks
+    import tie_reach
     write_lvs_netlist()
 
     # read and flatten the netlist
@@ -565,8 +562,12 @@ def main():
     for index, row in enumerate(rows):
         space = 1.4 if row["kind"] == "pmos" else 0.6
         row["ties"] = []
-        # the Activ farthest from the far rail starts ACTIVE_Y from the channel side of the tallest device
-        second = space + row["height"] - ACTIVE_Y > TIE_REACH
+        # Latch-up (the kit's layout rules, section 7.2): every part of an N+ or P+ Activ lies within
+        # tie_reach.REACH of a tie. Only a row whose Activ would lie beyond that gets a second rail: the rail
+        # lengthens each of the row's straps by 1.6 um, which on the comparator row (19.7 um) would add 0.8 fF
+        # to each second-stage output. The Activ farthest from the far rail starts ACTIVE_Y from the channel
+        # side of the tallest device.
+        second = space + row["height"] - ACTIVE_Y > tie_reach.REACH
         if row["gate"] == "down":
             row["rail_y"] = y - 1.0
             row["edge"] = row["rail_y"] - space - row["height"]
@@ -686,7 +687,6 @@ def main():
     (left, bottom), (right, top_y) = cell.bounding_box()
     print(f"wrote {GDS.relative_to(ROOT)}: {right - left:.1f} x {top_y - bottom:.1f} um")
     # the kit's deck judges only whole shapes for LU.b, so the reach of every part is measured here
-    import tie_reach
     misses = tie_reach.report(GDS)
     if misses:
         sys.exit(f"{misses} parts of Activ lie beyond {tie_reach.REACH:g} um of a tie")
